@@ -1,0 +1,89 @@
+# Trovane build and benches
+
+SHELL := /bin/bash
+PYTHON ?= python3
+TEST_PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIG := signoff/trovane.toml
+export TMPDIR := /tmp
+
+SPD ?= fast
+CORNER ?= tt
+VDD ?=
+T ?=
+BENCH ?=
+
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+NETLISTS := netlist/trovane_column.spice netlist/trovane_sram16x16.spice
+STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
+    build/stim/drive_read_access.txt build/stim/drive_power.txt build/stim/drive_idle.txt
+KIT_BUFFER := build/extracted/sky130_fd_sc_hd__buf_2.spice
+
+.PHONY: all netlists stimulus test signoff pattern mc core drc lvs pex model flow clean
+
+all: netlists stimulus $(KIT_BUFFER) ctrl-spice
+
+include rtl/ctrl.mk
+
+netlists: $(NETLISTS)
+
+$(NETLISTS): scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py --out netlist
+
+stimulus: $(STIMULUS)
+
+# The controller's RTL runs in Icarus before ngspice, and its outputs reach the decks as
+# XSPICE d_source files. Icarus inside ngspice (d_cosim) ran ahead of rejected time steps
+# and voided runs with "time reversal" errors.
+# The controller places kit cells by name, so Icarus reads the kit's functional models.
+KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+build/stim/pattern_%.vvp: benches/pattern_tb.sv rtl/trovane_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 $(KIT_VERILOG_FLAGS) $(if $(filter slow,$*),-DSLOW) -s trovane_pattern_stim -o $@ $^ $(CTRL_SIM_SOURCES)
+
+build/stim/drive_%.vvp: benches/drive_tb.sv rtl/trovane_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 $(KIT_VERILOG_FLAGS) -D$(shell echo $* | tr a-z A-Z) -s trovane_drive_stim -o $@ $^ $(CTRL_SIM_SOURCES)
+
+build/stim/%.txt: build/stim/%.vvp
+	vvp -n $< +out=$@ > $(@:.txt=.log)
+	@test -s $@ || { cat $(@:.txt=.log); rm -f $@; exit 1; }
+
+$(KIT_BUFFER):
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__buf_2
+
+test:
+	$(TEST_PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG) -j 8
+
+# corner names as a user types them
+corner_ss := ss_cold
+corner_ff := ff_hot
+corner_sf := sf_cold
+corner_fs := fs_hot
+corner_tt := tt
+CORNER_NAME = $(or $(corner_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
+
+pattern: all
+	@$(PYTHON) scripts/run_pattern.py --config $(CONFIG) --spd '$(SPD)' --corner '$(CORNER)' \
+	    --vdd '$(VDD)' --temp '$(T)'
+
+mc: all
+	@$(PYTHON) scripts/run_mc.py --config $(CONFIG) --bench '$(BENCH)'
+
+core drc lvs pex:
+	@echo "make $@: the drawn column is not built yet (klayout.db layout, Magic and netgen decks are missing)" >&2; exit 2
+
+model:
+	@echo "make model: the timed SystemVerilog model is not built yet" >&2; exit 2
+
+flow:
+	@echo "make flow: the controller's OpenROAD flow script is not built yet" >&2; exit 2
+
+clean:
+	rm -rf build
+
+.SECONDARY:

@@ -1,0 +1,193 @@
+`timescale 1ps/1ps
+
+// Stimulus for the benches that run the controller as transistors. It passes
+// the bench's 400 MHz clock on to the controller, watches the controller's
+// cycle-end marker and moves A, D, EN and WE on FAST tick 3, as a user of the
+// macro would. After its last operation it stops the clock while the marker is
+// high, at a cycle end. It has no delays of its own: ngspice may step back in
+// time, and only input events keep Icarus from running ahead of it. The operation list is chosen at compile time (READ_ACCESS, POWER or
+// IDLE). cyc_read is high through each read cycle and probe through the read
+// cycles that the bench measures.
+
+module trovane_drive_tb (
+    input logic clk_in,
+    input logic last,
+    output logic clk,
+    output logic en,
+    output logic we,
+    output logic [3:0] a,
+    output logic [15:0] d,
+    output logic cyc_read,
+    output logic probe
+);
+
+  localparam int MOVE_TICK = 3;
+  localparam int MAXOPS = 40;
+
+  logic op_en[MAXOPS];
+  logic op_we[MAXOPS];
+  logic op_probe[MAXOPS];
+  logic [3:0] op_a[MAXOPS];
+  logic [15:0] op_d[MAXOPS];
+  int nops;
+
+  function automatic logic [15:0] board(input logic [3:0] row);
+    board = row[0] ? 16'hAAAA : 16'h5555;
+  endfunction
+
+  task automatic add(input logic e, input logic w, input logic [3:0] row, input logic [15:0] data,
+                     input logic p);
+    op_en[nops] = e;
+    op_we[nops] = w;
+    op_a[nops] = row;
+    op_d[nops] = data;
+    op_probe[nops] = p;
+    nops = nops + 1;
+  endtask
+
+  initial begin
+    nops = 0;
+`ifdef READ_ACCESS
+    // one column: a[0] selects row 0 and a[1] the other 15 rows (both active low).
+    // Row 0 starts at 1 and the others at 0. Reading the others sets Q to 0 before
+    // the '1' read, which leaves Q at 1 before the '0' read.
+    add(1, 0, 4'b0001, 16'h0000, 0);
+    add(1, 0, 4'b0010, 16'h0000, 1);
+    add(1, 1, 4'b0001, 16'hFFFF, 0);
+    add(1, 1, 4'b0010, 16'h0000, 0);
+    add(1, 0, 4'b0010, 16'h0000, 1);
+`elsif IDLE
+    for (int row = 0; row < 16; row++) add(1, 1, 4'(row), board(4'(row)), 0);
+    add(1, 0, 4'd0, 16'h0000, 0);
+    add(1, 0, 4'd1, 16'h0000, 0);
+`else
+    // power: alternating checkerboard write and read, two rows of warm-up
+    for (int row = 0; row < 10; row++) begin
+      add(1, 1, 4'(row), board(4'(row)), row >= 2);
+      add(1, 0, 4'(row), 16'h0000, row >= 2);
+    end
+`endif
+    // the clock stops at the end of the first idle cycle
+    add(0, 0, 4'd0, 16'h0000, 0);
+    add(0, 0, 4'd0, 16'h0000, 0);
+  end
+
+  logic run = 1'b1;
+  logic gate = 1'b1;
+  int tick = -1;
+  int next = 0;
+  logic pend_read = 1'b0;
+  logic pend_probe = 1'b0;
+
+  // once stopped, the clock finishes its high half and stays low
+  always @(posedge last) if (next >= nops) run = 1'b0;
+  always @(negedge clk_in) gate = run;
+  assign clk = clk_in & gate;
+
+  initial begin
+    en = 1'b0;
+    we = 1'b0;
+    a = 4'd0;
+    d = 16'h0000;
+    cyc_read = 1'b0;
+    probe = 1'b0;
+  end
+
+  always @(posedge clk_in) if (gate) begin
+    if (last === 1'b1) begin
+      tick <= 0;
+      cyc_read <= pend_read;
+      probe <= pend_probe;
+      pend_read <= 1'b0;
+      pend_probe <= 1'b0;
+    end else if (tick >= 0) begin
+      tick <= tick + 1;
+    end
+
+    if (tick == MOVE_TICK - 1 && next < nops) begin
+      en <= op_en[next];
+      we <= op_we[next];
+      a <= op_a[next];
+      d <= op_d[next];
+      pend_read <= op_en[next] && !op_we[next];
+      pend_probe <= op_probe[next];
+      next <= next + 1;
+    end
+  end
+
+endmodule
+
+// Runs the stimulus against the controller's RTL and writes its outputs as an
+// XSPICE d_source file, one row per change: time in seconds, then clk en we
+// a[3:0] d[15:0] cyc_read probe. The bench's transistor controller starts from
+// the same reset edge, so its cycle-end marker falls on the same clock edges.
+module trovane_drive_stim;
+
+  logic clk_in = 1'b0;
+  logic rst_n = 1'b0;
+  logic clk, en, we, cyc_read, probe;
+  logic [3:0] a;
+  logic [15:0] d;
+  logic pch_b, wle, rwle, sae, last;
+
+  always #1250 clk_in = ~clk_in;
+  initial #6100 rst_n = 1'b1;
+
+  trovane_ctrl ctrl (
+      .clk(clk), .rst_n(rst_n), .spd(1'b1), .en(en), .we(we),
+      .pch_b(pch_b), .wle(wle), .rwle(rwle), .sae(sae), .last(last)
+  );
+
+  trovane_drive_tb drive (
+      .clk_in(clk_in), .last(last), .clk(clk), .en(en), .we(we), .a(a), .d(d),
+      .cyc_read(cyc_read), .probe(probe)
+  );
+
+  wire [24:0] row = {clk, en, we, a, d, cyc_read, probe};
+
+`ifdef READ_ACCESS
+  localparam realtime STOP = 160ns;
+`elsif IDLE
+  localparam realtime STOP = 600ns;
+`else
+  localparam realtime STOP = 520ns;
+`endif
+
+  int file;
+  string path;
+
+  function automatic string states(input logic [24:0] value);
+    string line = "";
+    for (int i = 24; i >= 0; i--)
+      line = {line, (value[i] === 1'b1) ? " 1s" : (value[i] === 1'b0) ? " 0s" : " Us"};
+    return line;
+  endfunction
+
+  // One row per time step, written 1 ps later once that step has settled. Changes
+  // within the same 1 ps then share the row, which keeps d_source's times rising.
+  realtime step = -1.0;
+  task automatic write_later(input realtime at);
+    #1 $fdisplay(file, "%.6e%s", at * 1e-12, states(row));
+  endtask
+
+  task automatic put();
+    if ($realtime != step) begin
+      step = $realtime;
+      fork
+        write_later(step);
+      join_none
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out=FILE given");
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "can't write %s", path);
+    put();
+    #(STOP - 1ps) $fclose(file);
+    $finish;
+  end
+
+  always @(row) put();
+
+endmodule

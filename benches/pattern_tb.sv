@@ -1,0 +1,184 @@
+`timescale 1ps/1ps
+
+// Pattern sequencer for the whole-macro benches. It runs the controller's RTL
+// on its own 400 MHz clock and drives A, D, EN and WE from the controller's
+// cycle-end marker, moving them on the first tick that the cycle allows (FAST
+// tick 3, SLOW tick 10). A checkerboard is written to every row under test;
+// then each row is read and its inverse written before the next row is
+// touched, so an address that aliases an earlier row reads back the wrong
+// word; then every inverse is read. chk marks the last tick of each read
+// cycle, when the bench samples Q against exp and addr. A read op carries its
+// expected word on D, so exp is D as it stood at tick 0.
+
+module trovane_pattern_tb (
+    output logic pch_b,
+    output logic wle,
+    output logic rwle,
+    output logic sae,
+    output logic last,
+    output logic [3:0] a,
+    output logic [15:0] d,
+    output logic chk,
+    output logic [3:0] addr,
+    output logic [15:0] exp
+);
+
+`ifdef SLOW
+  localparam logic SPD = 1'b0;
+  localparam int MOVE_TICK = 10;
+  localparam int NROWS = 4;
+`else
+  localparam logic SPD = 1'b1;
+  localparam int MOVE_TICK = 3;
+  localparam int NROWS = 16;
+`endif
+
+  localparam int NOPS = 4 * NROWS + 1;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic en = 1'b0;
+  logic we = 1'b0;
+
+  always #1250 clk = ~clk;
+
+  // reset released away from a clock edge
+  initial #6100 rst_n = 1'b1;
+
+  trovane_ctrl ctrl (
+      .clk(clk), .rst_n(rst_n), .spd(SPD), .en(en), .we(we),
+      .pch_b(pch_b), .wle(wle), .rwle(rwle), .sae(sae), .last(last)
+  );
+
+  function automatic logic [3:0] row_of(input int k);
+`ifdef SLOW
+    row_of = 4'(5 * k);
+`else
+    row_of = 4'(k);
+`endif
+  endfunction
+
+  function automatic logic [15:0] board(input logic [3:0] row);
+    board = row[0] ? 16'hAAAA : 16'h5555;
+  endfunction
+
+  // operation list
+  logic op_en[NOPS];
+  logic op_we[NOPS];
+  logic [3:0] op_a[NOPS];
+  logic [15:0] op_d[NOPS];
+
+  initial begin
+    int n;
+    n = 0;
+    for (int k = 0; k < NROWS; k++) begin
+      op_en[n] = 1; op_we[n] = 1; op_a[n] = row_of(k); op_d[n] = board(row_of(k)); n++;
+    end
+    for (int k = 0; k < NROWS; k++) begin
+      op_en[n] = 1; op_we[n] = 0; op_a[n] = row_of(k); op_d[n] = board(row_of(k)); n++;
+      op_en[n] = 1; op_we[n] = 1; op_a[n] = row_of(k); op_d[n] = ~board(row_of(k)); n++;
+    end
+    for (int k = 0; k < NROWS; k++) begin
+      op_en[n] = 1; op_we[n] = 0; op_a[n] = row_of(k); op_d[n] = ~board(row_of(k)); n++;
+    end
+    op_en[n] = 0; op_we[n] = 0; op_a[n] = 4'd0; op_d[n] = 16'h0000;
+  end
+
+  // tick count from the cycle-end marker
+  int tick = -1;
+  int next = 0;
+  logic read_now = 1'b0;
+  logic [15:0] read_exp = 16'h0000;
+  logic [3:0] read_addr = 4'd0;
+  logic pend_read = 1'b0;
+
+  initial begin
+    a = 4'd0;
+    d = 16'h0000;
+  end
+
+  always @(posedge clk) begin
+    if (last) begin
+      tick <= 0;
+      read_now <= pend_read;
+      read_addr <= a;
+      read_exp <= d;
+    end else if (tick >= 0) begin
+      tick <= tick + 1;
+    end
+
+    if (tick == MOVE_TICK - 1 && next < NOPS) begin
+      en <= op_en[next];
+      we <= op_we[next];
+      a <= op_a[next];
+      d <= op_d[next];
+      pend_read <= op_en[next] && !op_we[next];
+      next <= next + 1;
+    end
+  end
+
+  assign chk = last && read_now;
+  assign addr = read_addr;
+  assign exp = read_exp;
+
+endmodule
+
+// Writes the sequencer's outputs as an XSPICE d_source file, one row per change:
+// time in seconds, then pch_b wle rwle sae last a[3:0] d[15:0] chk addr[3:0] exp[15:0].
+module trovane_pattern_stim;
+
+  logic pch_b, wle, rwle, sae, last, chk;
+  logic [3:0] a, addr;
+  logic [15:0] d, exp;
+
+  trovane_pattern_tb tb (
+      .pch_b(pch_b), .wle(wle), .rwle(rwle), .sae(sae), .last(last),
+      .a(a), .d(d), .chk(chk), .addr(addr), .exp(exp)
+  );
+
+  wire [45:0] row = {pch_b, wle, rwle, sae, last, a, d, chk, addr, exp};
+
+`ifdef SLOW
+  localparam realtime STOP = 2000ns;
+`else
+  localparam realtime STOP = 1400ns;
+`endif
+
+  int file;
+  string path;
+
+  function automatic string states(input logic [45:0] value);
+    string line = "";
+    for (int i = 45; i >= 0; i--)
+      line = {line, (value[i] === 1'b1) ? " 1s" : (value[i] === 1'b0) ? " 0s" : " Us"};
+    return line;
+  endfunction
+
+  // One row per time step, written 1 ps later once that step has settled. Changes
+  // within the same 1 ps then share the row, which keeps d_source's times rising.
+  realtime step = -1.0;
+  task automatic write_later(input realtime at);
+    #1 $fdisplay(file, "%.6e%s", at * 1e-12, states(row));
+  endtask
+
+  task automatic put();
+    if ($realtime != step) begin
+      step = $realtime;
+      fork
+        write_later(step);
+      join_none
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out=FILE given");
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "can't write %s", path);
+    put();
+    #(STOP - 1ps) $fclose(file);
+    $finish;
+  end
+
+  always @(row) put();
+
+endmodule
