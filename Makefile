@@ -1,7 +1,7 @@
 # Trovane build and benches
 
 SHELL := /bin/bash
-PYTHON ?= python3
+PYTHON ?= /usr/bin/python3
 TEST_PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/trovane.toml
@@ -13,7 +13,6 @@ VDD ?=
 T ?=
 BENCH ?=
 
-CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 NETLISTS := netlist/trovane_column.spice netlist/trovane_sram16x16.spice
 STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
     build/stim/drive_read_access.txt build/stim/drive_power.txt build/stim/drive_idle.txt
@@ -38,11 +37,11 @@ stimulus: $(STIMULUS)
 # The controller places kit cells by name, so Icarus reads the kit's functional models.
 KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-build/stim/pattern_%.vvp: benches/pattern_tb.sv rtl/trovane_ctrl.sv
+build/stim/pattern_%.vvp: benches/pattern_tb.sv benches/stim_file.sv rtl/trovane_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 $(KIT_VERILOG_FLAGS) $(if $(filter slow,$*),-DSLOW) -s trovane_pattern_stim -o $@ $^ $(CTRL_SIM_SOURCES)
 
-build/stim/drive_%.vvp: benches/drive_tb.sv rtl/trovane_ctrl.sv
+build/stim/drive_%.vvp: benches/drive_tb.sv benches/stim_file.sv rtl/trovane_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 $(KIT_VERILOG_FLAGS) -D$(shell echo $* | tr a-z A-Z) -s trovane_drive_stim -o $@ $^ $(CTRL_SIM_SOURCES)
 
@@ -57,15 +56,7 @@ test:
 	$(TEST_PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j 8
-
-# corner names as a user types them
-corner_ss := ss_cold
-corner_ff := ff_hot
-corner_sf := sf_cold
-corner_fs := fs_hot
-corner_tt := tt
-CORNER_NAME = $(or $(corner_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
+	$(SIGNOFF) run $(CONFIG) -j 5
 
 pattern: all
 	@$(PYTHON) scripts/run_pattern.py --config $(CONFIG) --spd '$(SPD)' --corner '$(CORNER)' \

@@ -153,41 +153,6 @@ module trovane_drive_stim;
   localparam realtime STOP = 520ns;
 `endif
 
-  int file;
-  string path;
-
-  function automatic string states(input logic [24:0] value);
-    string line = "";
-    for (int i = 24; i >= 0; i--)
-      line = {line, (value[i] === 1'b1) ? " 1s" : (value[i] === 1'b0) ? " 0s" : " Us"};
-    return line;
-  endfunction
-
-  // One row per time step, written 1 ps later once that step has settled. Changes
-  // within the same 1 ps then share the row, which keeps d_source's times rising.
-  realtime step = -1.0;
-  task automatic write_later(input realtime at);
-    #1 $fdisplay(file, "%.6e%s", at * 1e-12, states(row));
-  endtask
-
-  task automatic put();
-    if ($realtime != step) begin
-      step = $realtime;
-      fork
-        write_later(step);
-      join_none
-    end
-  endtask
-
-  initial begin
-    if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out=FILE given");
-    file = $fopen(path, "w");
-    if (file == 0) $fatal(1, "can't write %s", path);
-    put();
-    #(STOP - 1ps) $fclose(file);
-    $finish;
-  end
-
-  always @(row) put();
+  trovane_stim_file #(.WIDTH(25), .STOP(STOP)) writer (.row(row));
 
 endmodule

@@ -177,6 +177,7 @@ CRWLE RWLE 0 6.14f
 set num_threads=1
 save v(VDD) v(clk) v(last) v(probe) v(q) v(SAE) v(nBL) v(REF) v(WL0) v(RWL0) v(xcol.s0) v(xcol.sb0)
 run
+wrdata read_access_waves.txt v(clk) v(SAE) v(RWL0) v(nBL) v(REF) v(xcol.s0) v(xcol.sb0) v(q)
 let half = v(VDD)[0] / 2
 
 * '1' read, row 0 holding 1 and the others 0

@@ -173,6 +173,7 @@ XCOL D DOUT nBL REF BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL
 
 .control
 tran 2p 18n
+wrdata write_time_waves.txt v(wl15) v(nwl15) v(bl) v(xcol.s15) v(xcol.sb15) v(xcol.xc15.nb) v(xcol.xc15.pb)
 
 let supply = v(vdd)[0]
 let half = supply / 2

@@ -4,9 +4,7 @@
 import argparse
 import pathlib
 
-
-def bits(name, suffix=""):
-    return " ".join(f"{name}{i}{suffix}" for i in range(15, -1, -1))
+from deck_parts import bits, input_buffers, macro
 
 
 def common(title, vvp, stop, saves):
@@ -43,22 +41,14 @@ def common(title, vvp, stop, saves):
         "XBen en_s 0 0 VDDB VDDB en sky130_fd_sc_hd__buf_2",
         "XBwe we_s 0 0 VDDB VDDB we sky130_fd_sc_hd__buf_2",
     ]
-    lines += [f"XBa{i} a{i}_s 0 0 VDDB VDDB a{i} sky130_fd_sc_hd__buf_2" for i in range(4)]
-    lines += [f"XBd{i} d{i}_s 0 0 VDDB VDDB d{i} sky130_fd_sc_hd__buf_2" for i in range(16)]
+    lines += input_buffers("VDDB")
     lines += [
         "RSPD VDDB spd 10k",
         "",
         "* controller and macro",
         "XCTRL clk rst_n spd en we pch_b wle rwle sae last VDDC 0 trovane_ctrl",
-        "XSRAM a0 a1 a2 a3 "
-        + " ".join(f"d{i}" for i in range(16))
-        + " "
-        + " ".join(f"q{i}" for i in range(16))
-        + " pch_b sae wle rwle VREF VDD 0 trovane_sram16x16",
-        "",
-        "* output loads",
     ]
-    lines += [f"CQ{i} q{i} 0 5f" for i in range(16)]
+    lines += macro("output loads")
     lines += [
         "",
         "* hold latches of the sense amplifiers start resolved, not at mid-rail",

@@ -4,14 +4,12 @@
 import argparse
 import pathlib
 
+from deck_parts import bits, input_buffers, macro
+
 # reads in each run: the checkerboard read back, then the inverse, once per row
 READS = {"fast": 32, "slow": 8}
 STOP = {"fast": "1400n", "slow": "2000n"}
 SUPPLY = {"fast": "vdd", "slow": "vdd_slow"}
-
-
-def bits(name, suffix=""):
-    return " ".join(f"{name}{i}{suffix}" for i in range(15, -1, -1))
 
 
 def deck(mode):
@@ -51,22 +49,9 @@ def deck(mode):
     ]
     for net in ("pch_b", "wle", "rwle", "sae"):
         lines.append(f"XB{net} {net}_s 0 0 VDD VDD {net} sky130_fd_sc_hd__buf_2")
-    for i in range(4):
-        lines.append(f"XBa{i} a{i}_s 0 0 VDD VDD a{i} sky130_fd_sc_hd__buf_2")
-    for i in range(16):
-        lines.append(f"XBd{i} d{i}_s 0 0 VDD VDD d{i} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "",
-        "* macro",
-        "XSRAM a0 a1 a2 a3 "
-        + " ".join(f"d{i}" for i in range(16))
-        + " "
-        + " ".join(f"q{i}" for i in range(16))
-        + " pch_b sae wle rwle VREF VDD 0 trovane_sram16x16",
-        "",
-        "* output loads, a gate and the wire beyond the pin",
-    ]
-    lines += [f"CQ{i} q{i} 0 5f" for i in range(16)]
+    lines += input_buffers("VDD")
+    lines += ["", "* macro"]
+    lines += macro("output loads, a gate and the wire beyond the pin")
     lines += [
         "",
         "* KLU and a 1 ns step ceiling; the controller's clock edges are breakpoints anyway",

@@ -1,4 +1,4 @@
-* sky130_fd_sc_hd__nand2_1, test copy with its ports in a shuffled order
+* sky130_fd_sc_hd__nand2_1 stand-in written for the generator test, ports in a shuffled order
 .subckt sky130_fd_sc_hd__nand2_1 B VGND
 + Y VNB A VPB VPWR
 X0 Y A a_1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

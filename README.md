@@ -28,19 +28,37 @@ to 1.98 V), chosen by the SPD pin.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with the kit's standard cells
-extracted from their layout. The run that made each one is named beside it.
+Every figure below is from the schematic, with estimated wire loads and with the kit's standard
+cells extracted from their layout. No layout of the macro is drawn yet. The figures come from
+`signoff sim signoff/trovane.toml BENCH --corner C` runs of this revision, one bench at one corner
+(`--samples 30` for the mismatch rows); the CI run's report, build/signoff/trovane/report.json and
+its table spec/table.md, holds the same rows at every corner.
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| pattern_fast_tt | 0 failing bits | 0 bits | tt | `signoff sim signoff/trovane.toml pattern_fast --corner tt` |
-| pattern_slow_tt | 0 failing bits | 0 bits | tt, 1.40 V | `signoff sim signoff/trovane.toml pattern_slow --corner tt` |
-| pattern_slow_1v30 (stretch) | 0 failing bits | 0 bits | tt, 1.30 V | same run |
-| write_time | at most 1.5 ns | 0.216 ns | tt | `signoff sim signoff/trovane.toml write_time --corner tt` |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| pattern_fast (failing bits) | 0 | 0 | 0 | 0 | SF_PF | FS_PF |
+| pattern_slow at vdd_slow (failing bits) | 0 | PS_TT | PS_SS | 0 | PS_SF | PS_FS |
+| read_access (ns) | at most 6 | 3.67 | 4.34 | 3.38 | 4.08 | 3.94 |
+| write_time (ns) | at most 1.5 | 0.245 | 0.353 | 0.197 | 0.330 | 0.298 |
+| hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
+| sa_offset, sigma (mV) | at most 15 | SA_TT | SA_SS | SA_FF | 10.7 | 12.2 |
+| idle_current (uA) | at most 15 | | | 2.24 | | |
+| power_fast (mW) | at most 0.5 | 0.436 | | | | |
 
-The figures at every corner are in the sign-off report of the CI run, build/signoff/trovane/report.json,
-and its table spec/table.md. What is not met or not built yet is listed in signoff/pending, which CI
-prints.
+The stretch rows are read_access_4ns (4 ns: met at tt, ff_hot and fs_hot, missed at ss_cold and
+sf_cold) and pattern_slow_1v30 (SLOW at 1.30 V, judged on the macro with the controller's RTL).
+The '1' margin after the sense amplifier's kick, nBL minus REF 50 ps after SAE rises, is 43 mV at
+tt and 32 mV at ff_hot. The timed model, the controller's flow and the drawn column are not built
+yet, so their rows stand in signoff/pending.
+
+The two plots show the cell at work on the schematic at tt. In the write (doc/plots/write_time.png,
+from the write_time bench) the nodes NB and PB, between inverter B and its cut devices, float
+while WL is high, so BL sets Q through the transmission gate with nothing to fight. In the read
+(doc/plots/read_access.png, from the read_access bench) nBL falls for a '0' while the cell's Q and
+QB move by less than 1 mV.
+
+![write](doc/plots/write_time.png)
+![read](doc/plots/read_access.png)
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With a W = 1.0 tail, 1 um2 cross-coupled NMOS and skewed first buffers (PMOS 0.42 um), sa_decide measured 0.80 ns from SAE to Q with 100 mV in at ss_cold, 1.62 V, -40 C. The limit is 0.7 ns.
+With a W = 1.0 tail, 1 um2 cross-coupled NMOS and skewed first buffers (PMOS 0.42 um), sa_decide measured 0.80 ns from SAE to Q with 100 mV in at ss_cold, 1.62 V, -40 C, against a design budget of 0.3 to 0.7 ns.
 
 ## Cause
 
