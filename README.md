@@ -36,12 +36,12 @@ its table spec/table.md, holds the same rows at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| pattern_fast (failing bits) | 0 | 0 | 0 | 0 | SF_PF | FS_PF |
-| pattern_slow at vdd_slow (failing bits) | 0 | PS_TT | PS_SS | 0 | PS_SF | PS_FS |
+| pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read_access (ns) | at most 6 | 3.67 | 4.34 | 3.38 | 4.08 | 3.94 |
 | write_time (ns) | at most 1.5 | 0.245 | 0.353 | 0.197 | 0.330 | 0.298 |
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
-| sa_offset, sigma (mV) | at most 15 | SA_TT | SA_SS | SA_FF | 10.7 | 12.2 |
+| sa_offset, sigma (mV) | at most 15 | 12.2 | SA_SS | SA_FF | 10.7 | 12.2 |
 | idle_current (uA) | at most 15 | | | 2.24 | | |
 | power_fast (mW) | at most 0.5 | 0.436 | | | | |
 
