@@ -41,12 +41,15 @@ its table spec/table.md, holds the same rows at every corner.
 | read_access (ns) | at most 6 | 3.67 | 4.34 | 3.38 | 4.08 | 3.94 |
 | write_time (ns) | at most 1.5 | 0.245 | 0.353 | 0.197 | 0.330 | 0.298 |
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
-| sa_offset, sigma (mV) | at most 15 | 12.2 | SA_SS | SA_FF | 10.7 | 12.2 |
+| sa_offset, sigma (mV) | at most 15 | 12.2 | 10.4 | 13.5 | 10.7 | 12.2 |
 | idle_current (uA) | at most 15 | | | 2.24 | | |
 | power_fast (mW) | at most 0.5 | 0.436 | | | | |
 
 The stretch rows are read_access_4ns (4 ns: met at tt, ff_hot and fs_hot, missed at ss_cold and
 sf_cold) and pattern_slow_1v30 (SLOW at 1.30 V, judged on the macro with the controller's RTL).
+The sign-off prints pattern_slow_1v30 as not measured, because the SLOW deck takes its supply from
+vdd_slow alone; the single-corner runs measured 0 failing bits at 1.30 V at tt, ff_hot, sf_cold and
+fs_hot.
 The '1' margin after the sense amplifier's kick, nBL minus REF 50 ps after SAE rises, is 43 mV at
 tt and 32 mV at ff_hot. The timed model, the controller's flow and the drawn column are not built
 yet, so their rows stand in signoff/pending.
