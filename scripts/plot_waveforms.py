@@ -19,49 +19,41 @@ def columns(path, names):
     return time_ns, {name: [float(row[2 * k + 1]) for row in rows] for k, name in enumerate(names)}
 
 
+def two_panels(t, v, top, dashed, thick, title, note, path, xlim=None):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    for name in top:
+        upper.plot(t, v[name], label=name)
+    upper.set_ylabel("V")
+    upper.legend(loc="right")
+    upper.set_title(title)
+    for name in dashed:
+        lower.plot(t, v[name], dashed[name], label=name)
+    for name in thick:
+        lower.plot(t, v[name], linewidth=2, label=name)
+    lower.set_ylabel("V")
+    lower.set_xlabel("time (ns)")
+    lower.legend(loc="right")
+    lower.text(0.01, 0.04, note, transform=lower.transAxes, fontsize=8)
+    if xlim:
+        lower.set_xlim(*xlim)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def write_plot(run, out):
     names = ["WL", "nWL", "BL", "Q", "QB", "NB", "PB"]
     t, v = columns(run / "write_time_waves.txt", names)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    for name in ("WL", "nWL", "BL"):
-        top.plot(t, v[name], label=name)
-    top.set_ylabel("V")
-    top.legend(loc="right")
-    top.set_title("Write 0 to 1 and 1 to 0, far column of a written row")
-    for name in ("NB", "PB"):
-        bottom.plot(t, v[name], "--", label=name)
-    for name in ("Q", "QB"):
-        bottom.plot(t, v[name], linewidth=2, label=name)
-    bottom.set_ylabel("V")
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="right")
-    bottom.text(0.01, 0.04, "NB and PB float while WL is high: inverter B's loop is cut",
-                transform=bottom.transAxes, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "write_time.png", dpi=80)
+    two_panels(t, v, ("WL", "nWL", "BL"), {"NB": "--", "PB": "--"}, ("Q", "QB"),
+               "Write 0 to 1 and 1 to 0, far column of a written row",
+               "NB and PB float while WL is high: inverter B's loop is cut", out / "write_time.png")
 
 
 def read_plot(run, out):
     names = ["clk", "SAE", "RWL", "nBL", "REF", "Q cell", "QB cell", "Q out"]
     t, v = columns(run / "read_access_waves.txt", names)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    for name in ("SAE", "RWL", "Q out"):
-        top.plot(t, v[name], label=name)
-    top.set_ylabel("V")
-    top.legend(loc="right")
-    top.set_title("Reads of '1' then '0', one column with the controller as transistors")
-    for name in ("nBL", "REF"):
-        bottom.plot(t, v[name], label=name)
-    for name in ("Q cell", "QB cell"):
-        bottom.plot(t, v[name], linewidth=2, label=name)
-    bottom.set_ylabel("V")
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="right")
-    bottom.text(0.01, 0.04, "the cell's Q and QB stay put while nBL is read",
-                transform=bottom.transAxes, fontsize=8)
-    bottom.set_xlim(45, 140)
-    figure.tight_layout()
-    figure.savefig(out / "read_access.png", dpi=80)
+    two_panels(t, v, ("SAE", "RWL", "Q out"), {"nBL": "-", "REF": "-"}, ("Q cell", "QB cell"),
+               "Reads of '1' then '0', one column with the controller as transistors",
+               "the cell's Q and QB stay put while nBL is read", out / "read_access.png", (45, 140))
 
 
 def main():
