@@ -7,7 +7,7 @@ import pathlib
 from deck_parts import bits, input_buffers, macro
 
 
-def common(title, vvp, stop, saves):
+def common(title, stimulus, stop, saves):
     digital = "clk_d en_d we_d a3_d a2_d a1_d a0_d " + bits("d", "_d") + " cyc_d probe_d"
     analog = "clk_s en_s we_s a3_s a2_s a1_s a0_s " + bits("d", "_s") + " cyc probe"
     lines = [
@@ -31,7 +31,7 @@ def common(title, vvp, stop, saves):
         "",
         "* 400 MHz clock and user inputs, run in Icarus at build time against the controller's RTL",
         f"asource [{digital}] drive",
-        f'.model drive d_source input_file="$ROOT/build/stim/{vvp}"',
+        f'.model drive d_source input_file="$ROOT/build/stim/{stimulus}"',
         f"abridge [{digital}] [{analog}] d2a",
         ".model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
         "",
