@@ -7,8 +7,9 @@
 // then each row is read and its inverse written before the next row is
 // touched, so an address that aliases an earlier row reads back the wrong
 // word; then every inverse is read. chk marks the last tick of each read
-// cycle, when the bench samples Q against exp and addr. A read op carries its
-// expected word on D, so exp is D as it stood at tick 0.
+// cycle, when the bench samples Q against exp and addr. Every read drives D with
+// the complement of the word it expects, so a write that fires in a read cycle
+// leaves the wrong word behind and fails a later read.
 
 module trovane_pattern_tb (
     output logic pch_b,
@@ -67,21 +68,32 @@ module trovane_pattern_tb (
   logic op_we[NOPS];
   logic [3:0] op_a[NOPS];
   logic [15:0] op_d[NOPS];
+  logic [15:0] op_x[NOPS];
+
+  task automatic write_op(inout int n, input logic [3:0] row, input logic [15:0] word);
+    op_en[n] = 1; op_we[n] = 1; op_a[n] = row; op_d[n] = word; op_x[n] = word;
+    n++;
+  endtask
+
+  task automatic read_op(inout int n, input logic [3:0] row, input logic [15:0] word);
+    op_en[n] = 1; op_we[n] = 0; op_a[n] = row; op_d[n] = ~word; op_x[n] = word;
+    n++;
+  endtask
 
   initial begin
     int n;
     n = 0;
     for (int k = 0; k < NROWS; k++) begin
-      op_en[n] = 1; op_we[n] = 1; op_a[n] = row_of(k); op_d[n] = board(row_of(k)); n++;
+      write_op(n, row_of(k), board(row_of(k)));
     end
     for (int k = 0; k < NROWS; k++) begin
-      op_en[n] = 1; op_we[n] = 0; op_a[n] = row_of(k); op_d[n] = board(row_of(k)); n++;
-      op_en[n] = 1; op_we[n] = 1; op_a[n] = row_of(k); op_d[n] = ~board(row_of(k)); n++;
+      read_op(n, row_of(k), board(row_of(k)));
+      write_op(n, row_of(k), ~board(row_of(k)));
     end
     for (int k = 0; k < NROWS; k++) begin
-      op_en[n] = 1; op_we[n] = 0; op_a[n] = row_of(k); op_d[n] = ~board(row_of(k)); n++;
+      read_op(n, row_of(k), ~board(row_of(k)));
     end
-    op_en[n] = 0; op_we[n] = 0; op_a[n] = 4'd0; op_d[n] = 16'h0000;
+    op_en[n] = 0; op_we[n] = 0; op_a[n] = 4'd0; op_d[n] = 16'h0000; op_x[n] = 16'h0000;
   end
 
   // tick count from the cycle-end marker
@@ -91,6 +103,7 @@ module trovane_pattern_tb (
   logic [15:0] read_exp = 16'h0000;
   logic [3:0] read_addr = 4'd0;
   logic pend_read = 1'b0;
+  logic [15:0] pend_exp = 16'h0000;
 
   initial begin
     a = 4'd0;
@@ -102,7 +115,7 @@ module trovane_pattern_tb (
       tick <= 0;
       read_now <= pend_read;
       read_addr <= a;
-      read_exp <= d;
+      read_exp <= pend_exp;
     end else if (tick >= 0) begin
       tick <= tick + 1;
     end
@@ -113,6 +126,7 @@ module trovane_pattern_tb (
       a <= op_a[next];
       d <= op_d[next];
       pend_read <= op_en[next] && !op_we[next];
+      pend_exp <= op_x[next];
       next <= next + 1;
     end
   end
