@@ -4,7 +4,7 @@ trovane read access, one column with the controller as transistors
 .include $ROOT/build/ctrl/trovane_ctrl.spice
 .include $ROOT/build/extracted/sky130_fd_sc_hd__buf_2.spice
 
-* supplies
+* supplies, VREF from outside through a 500 ohm source
 VDD VDD 0 {vdd}
 VREFS VREFS 0 {vdd-0.1}
 RREF VREFS VREF 500
@@ -36,6 +36,9 @@ XCD pch_b_c sae_c wle_c rwle_c PCH_B SAE WLE RWLE VDD 0 trovane_ctrl_driver
 XRD0 sel0_n 0 WLE RWLE PCH_B WL0 nWL0 RWL0 VDD 0 trovane_row_driver
 XRDO sel1_n 0 WLE RWLE PCH_B WLO nWLO RWLO VDD 0 trovane_row_driver
 
+* replica row, as the top level places it
+XRDR 0 0 0 RWLE PCH_B WLR nWLR RWLR VDD 0 trovane_row_driver
+
 * the other 14 row drivers, unselected, on WLE, RWLE and PCH_B
 XRDU2 VDD VDD WLE RWLE PCH_B WLU2 nWLU2 RWLU2 VDD 0 trovane_row_driver
 XRDU3 VDD VDD WLE RWLE PCH_B WLU3 nWLU3 RWLU3 VDD 0 trovane_row_driver
@@ -56,7 +59,7 @@ XRDU15 VDD VDD WLE RWLE PCH_B WLU15 nWLU15 RWLU15 VDD 0 trovane_row_driver
 XCOL d q nBL REF BL WL0 WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO
 + nWL0 nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO
 + RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
-+ PCH_B SAE VREF VDD 0 trovane_column
++ RWLR PCH_B SAE VREF VDD 0 trovane_column
 CQ q 0 5f
 
 * the other 15 columns' cells on row 0
@@ -79,64 +82,79 @@ CBLL BLL 0 90f
 CNBLL nBLL 0 90f
 RNBLL nBLL VDD 10k
 
-* the other 15 columns' precharge and sense amplifiers on PCH_B and SAE
-XLP1 nBLP1 REFP1 VREF PCH_B VDD trovane_precharge
+* the other 15 columns' precharge, VREF decoupling, REF dummies and sense amplifiers
+XLP1 nBLP1 REFP1 VREF PCH_B VDD 0 trovane_precharge
+XLD1 REFP1 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS1 nBLP1 REFP1 SAE QL1 VDD 0 trovane_sense_amp
 CLN1 nBLP1 0 25f
 CLR1 REFP1 0 25f
-XLP2 nBLP2 REFP2 VREF PCH_B VDD trovane_precharge
+XLP2 nBLP2 REFP2 VREF PCH_B VDD 0 trovane_precharge
+XLD2 REFP2 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS2 nBLP2 REFP2 SAE QL2 VDD 0 trovane_sense_amp
 CLN2 nBLP2 0 25f
 CLR2 REFP2 0 25f
-XLP3 nBLP3 REFP3 VREF PCH_B VDD trovane_precharge
+XLP3 nBLP3 REFP3 VREF PCH_B VDD 0 trovane_precharge
+XLD3 REFP3 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS3 nBLP3 REFP3 SAE QL3 VDD 0 trovane_sense_amp
 CLN3 nBLP3 0 25f
 CLR3 REFP3 0 25f
-XLP4 nBLP4 REFP4 VREF PCH_B VDD trovane_precharge
+XLP4 nBLP4 REFP4 VREF PCH_B VDD 0 trovane_precharge
+XLD4 REFP4 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS4 nBLP4 REFP4 SAE QL4 VDD 0 trovane_sense_amp
 CLN4 nBLP4 0 25f
 CLR4 REFP4 0 25f
-XLP5 nBLP5 REFP5 VREF PCH_B VDD trovane_precharge
+XLP5 nBLP5 REFP5 VREF PCH_B VDD 0 trovane_precharge
+XLD5 REFP5 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS5 nBLP5 REFP5 SAE QL5 VDD 0 trovane_sense_amp
 CLN5 nBLP5 0 25f
 CLR5 REFP5 0 25f
-XLP6 nBLP6 REFP6 VREF PCH_B VDD trovane_precharge
+XLP6 nBLP6 REFP6 VREF PCH_B VDD 0 trovane_precharge
+XLD6 REFP6 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS6 nBLP6 REFP6 SAE QL6 VDD 0 trovane_sense_amp
 CLN6 nBLP6 0 25f
 CLR6 REFP6 0 25f
-XLP7 nBLP7 REFP7 VREF PCH_B VDD trovane_precharge
+XLP7 nBLP7 REFP7 VREF PCH_B VDD 0 trovane_precharge
+XLD7 REFP7 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS7 nBLP7 REFP7 SAE QL7 VDD 0 trovane_sense_amp
 CLN7 nBLP7 0 25f
 CLR7 REFP7 0 25f
-XLP8 nBLP8 REFP8 VREF PCH_B VDD trovane_precharge
+XLP8 nBLP8 REFP8 VREF PCH_B VDD 0 trovane_precharge
+XLD8 REFP8 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS8 nBLP8 REFP8 SAE QL8 VDD 0 trovane_sense_amp
 CLN8 nBLP8 0 25f
 CLR8 REFP8 0 25f
-XLP9 nBLP9 REFP9 VREF PCH_B VDD trovane_precharge
+XLP9 nBLP9 REFP9 VREF PCH_B VDD 0 trovane_precharge
+XLD9 REFP9 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS9 nBLP9 REFP9 SAE QL9 VDD 0 trovane_sense_amp
 CLN9 nBLP9 0 25f
 CLR9 REFP9 0 25f
-XLP10 nBLP10 REFP10 VREF PCH_B VDD trovane_precharge
+XLP10 nBLP10 REFP10 VREF PCH_B VDD 0 trovane_precharge
+XLD10 REFP10 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS10 nBLP10 REFP10 SAE QL10 VDD 0 trovane_sense_amp
 CLN10 nBLP10 0 25f
 CLR10 REFP10 0 25f
-XLP11 nBLP11 REFP11 VREF PCH_B VDD trovane_precharge
+XLP11 nBLP11 REFP11 VREF PCH_B VDD 0 trovane_precharge
+XLD11 REFP11 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS11 nBLP11 REFP11 SAE QL11 VDD 0 trovane_sense_amp
 CLN11 nBLP11 0 25f
 CLR11 REFP11 0 25f
-XLP12 nBLP12 REFP12 VREF PCH_B VDD trovane_precharge
+XLP12 nBLP12 REFP12 VREF PCH_B VDD 0 trovane_precharge
+XLD12 REFP12 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS12 nBLP12 REFP12 SAE QL12 VDD 0 trovane_sense_amp
 CLN12 nBLP12 0 25f
 CLR12 REFP12 0 25f
-XLP13 nBLP13 REFP13 VREF PCH_B VDD trovane_precharge
+XLP13 nBLP13 REFP13 VREF PCH_B VDD 0 trovane_precharge
+XLD13 REFP13 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS13 nBLP13 REFP13 SAE QL13 VDD 0 trovane_sense_amp
 CLN13 nBLP13 0 25f
 CLR13 REFP13 0 25f
-XLP14 nBLP14 REFP14 VREF PCH_B VDD trovane_precharge
+XLP14 nBLP14 REFP14 VREF PCH_B VDD 0 trovane_precharge
+XLD14 REFP14 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS14 nBLP14 REFP14 SAE QL14 VDD 0 trovane_sense_amp
 CLN14 nBLP14 0 25f
 CLR14 REFP14 0 25f
-XLP15 nBLP15 REFP15 VREF PCH_B VDD trovane_precharge
+XLP15 nBLP15 REFP15 VREF PCH_B VDD 0 trovane_precharge
+XLD15 REFP15 RWLR PCH_B VDD 0 trovane_ref_dummy
 XLS15 nBLP15 REFP15 SAE QL15 VDD 0 trovane_sense_amp
 CLN15 nBLP15 0 25f
 CLR15 REFP15 0 25f
@@ -148,6 +166,7 @@ CRWL0 RWL0 0 8.83f
 CWLO WLO 0 8.83f
 CNWLO nWLO 0 8.83f
 CRWLO RWLO 0 8.83f
+CRWLR RWLR 0 8.83f
 CPCH PCH_B 0 14.98f
 CSAE SAE 0 8.83f
 CWLE WLE 0 6.14f
@@ -175,45 +194,87 @@ CRWLE RWLE 0 6.14f
 
 .control
 set num_threads=1
-save v(VDD) v(clk) v(last) v(probe) v(q) v(SAE) v(nBL) v(REF) v(WL0) v(RWL0) v(xcol.s0) v(xcol.sb0)
+save v(VDD) v(clk) v(last) v(probe) v(q) v(SAE) v(PCH_B) v(nBL) v(REF) v(VREF) v(WL0) v(RWL0) v(RWLR)
++ v(xcol.s0) v(xcol.sb0) v(xcol.xc0.rd) v(xcol.xdum.rd)
 run
-wrdata read_access_waves.txt v(clk) v(SAE) v(RWL0) v(nBL) v(REF) v(xcol.s0) v(xcol.sb0) v(q)
-let half = v(VDD)[0] / 2
+wrdata read_access_waves.txt v(clk) v(SAE) v(RWL0) v(nBL) v(REF) v(xcol.s0) v(xcol.sb0) v(q) v(VREF) v(RWLR)
++ v(PCH_B) v(xcol.xc0.rd) v(xcol.xdum.rd)
+let supply = v(VDD)[0]
+let half = supply / 2
+let sense = supply / 10
 
-* '1' read, row 0 holding 1 and the others 0
+* every measure starts at -1, so one that fails shows
+let tp1 = -1
+let tp2 = -1
+let tclk1 = -1
+let tclk2 = -1
+let tq1 = -1
+let tq2 = -1
+let tsae1 = -1
+let tsae2 = -1
+let tpch1 = -1
+let nbl1 = -1
+let ref1 = -1
+let nbl2 = -1
+let ref2 = -1
+let vref0 = -1
+let vrefmax = -1
+let s0min = -1
+
+* '1' read, row 0 holding 1 and the others 0, just after a read of the others
 meas tran tp1 when v(probe)=half rise=1
 let from1 = tp1 - 0.3n
 meas tran tclk1 when v(clk)=half rise=1 from=$&from1
 meas tran tq1 when v(q)=half rise=1 from=$&tclk1
-meas tran tsae1 when v(SAE)=half rise=1 from=$&tclk1
-let tkick = tsae1 + 50p
-meas tran nbl1 find v(nBL) at=$&tkick
-meas tran ref1 find v(REF) at=$&tkick
+meas tran tsae1 when v(SAE)=sense rise=1 from=$&tclk1
+meas tran nbl1 find v(nBL) at=$&tsae1
+meas tran ref1 find v(REF) at=$&tsae1
+meas tran s0min min v(xcol.s0) from=$&tclk1 to=$&tq1
+
+* VREF bump as PCH_B rises, peak over the tick from the clock edge
+* The peak bounds the level that each REF keeps when its sampler turns off.
+meas tran tpch1 when v(PCH_B)=sense rise=1 from=$&tclk1
+meas tran vref0 find v(VREF) at=$&tpch1
+let tpch_end = tpch1 + 2.5n
+meas tran vrefmax max v(VREF) from=$&tpch1 to=$&tpch_end
 
 * '0' read, row 0 holding 0 and the others 1
 meas tran tp2 when v(probe)=half rise=2
 let from2 = tp2 - 0.3n
 meas tran tclk2 when v(clk)=half rise=1 from=$&from2
 meas tran tq2 when v(q)=half fall=1 from=$&tclk2
-meas tran tsae2 when v(SAE)=half rise=1 from=$&tclk2
+meas tran tsae2 when v(SAE)=sense rise=1 from=$&tclk2
 meas tran nbl2 find v(nBL) at=$&tsae2
-meas tran s0min min v(xcol.s0) from=$&tclk1 to=$&tq1
+meas tran ref2 find v(REF) at=$&tsae2
 
-let access1 = (tq1 - tclk1) * 1e9
-let access0 = (tq2 - tclk2) * 1e9
-let worst = access1
-if access0 > access1
-  let worst = access0
+let ok = 1
+if tp1 < 0 | tp2 < 0 | tclk1 < 0 | tclk2 < 0 | tq1 < 0 | tq2 < 0 | tsae1 < 0 | tsae2 < 0
+  let ok = 0
 end
-let margin = (nbl1 - ref1) * 1000
-let swing = (v(VDD)[0] - nbl2) * 1000
-let disturb = (v(VDD)[0] - s0min) * 1000
-echo t_access_one_ns = $&access1
-echo t_access_zero_ns = $&access0
-echo t_access_ns = $&worst
-echo one_margin_mv = $&margin
-echo zero_swing_mv = $&swing
-echo read_disturb_mv = $&disturb
+if tpch1 < 0 | nbl1 < 0 | ref1 < 0 | nbl2 < 0 | ref2 < 0 | vref0 < 0 | vrefmax < 0 | s0min < 0
+  let ok = 0
+end
+
+if ok > 0
+  let access1 = (tq1 - tclk1) * 1e9
+  let access0 = (tq2 - tclk2) * 1e9
+  let worst = max(access1, access0)
+  let margin1 = (nbl1 - ref1) * 1000
+  let margin0 = (ref2 - nbl2) * 1000
+  let swing = (supply - nbl2) * 1000
+  let bump = (vrefmax - vref0) * 1000
+  let disturb = (supply - s0min) * 1000
+  echo t_access_one_ns = $&access1
+  echo t_access_zero_ns = $&access0
+  echo t_access_ns = $&worst
+  echo read_margin_mv = $&margin1
+  echo zero_margin_mv = $&margin0
+  echo zero_swing_mv = $&swing
+  echo vref_bump_mv = $&bump
+  echo read_disturb_mv = $&disturb
+else
+  echo "read_access: a read did not complete, no figure"
+end
 .endc
 
 .end

@@ -46,11 +46,15 @@ Xcell15 bl inp wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 .ic v(q14)=0 v(qb14)={vdd}
 .ic v(q15)={vdd} v(qb15)=0
 
-* precharge held off, reference dummy, wire
+* precharge held off, reference dummy with the replica RWL low, wire
 Vpch pch_drive 0 {vdd}
 Rpch pch_drive pch_b 500
-Xpch inp inn inn pch_b VDD trovane_precharge
-Xdummy inn 0 trovane_ref_dummy
+Vvref vref_drive 0 {vdd - 0.1}
+Rvref vref_drive vref 500
+Xpch inp inn vref pch_b VDD 0 trovane_precharge
+Vrwlr rwlr_drive 0 0
+Rrwlr rwlr_drive rwlr 1k
+Xdummy inn rwlr pch_b VDD 0 trovane_ref_dummy
 Cwire_inp inp 0 6.1f
 Cwire_inn inn 0 6.1f
 

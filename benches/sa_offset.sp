@@ -51,10 +51,13 @@ Xcell15 bl nbl wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 .ic v(q15)={vdd} v(qb15)=0
 
 * precharge and reference sampler
+* the replica RWL stays low, as nBL's read ports do
 Vref vref_drive 0 {vdd + vref_shift}
 Rref vref_drive vref 1k
-Xpch nbl ref vref pch_b VDD trovane_precharge
-Xdummy ref 0 trovane_ref_dummy
+Xpch nbl ref vref pch_b VDD 0 trovane_precharge
+Vrwlr rwlr_drive 0 0
+Rrwlr rwlr_drive rwlr 1k
+Xdummy ref rwlr pch_b VDD 0 trovane_ref_dummy
 
 * column wire, 16 cells of 3.2 um at 0.12 fF/um
 Cwire_nbl nbl 0 6.1f

@@ -73,6 +73,7 @@ Rrwl13 RWL13 VSS 1k
 Rwl14 WL14 VSS 1k
 Rnwl14 nWL14 VDD 1k
 Rrwl14 RWL14 VSS 1k
+Rrwlr RWLR VSS 1k
 
 * selected row
 XRD PA PB WLE RWLE PCH_B WL15 nWL15 RWL15 VDD VSS trovane_row_driver
@@ -131,7 +132,7 @@ Cnwl nWL15 VSS 8.28f
 Crwl RWL15 VSS 8.28f
 
 * measured column at the far end
-XCOL D DOUT nBL REF BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 nWL0 nWL1 nWL2 nWL3 nWL4 nWL5 nWL6 nWL7 nWL8 nWL9 nWL10 nWL11 nWL12 nWL13 nWL14 nWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PCH_B SAE VREF VDD VSS trovane_column
+XCOL D DOUT nBL REF BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 nWL0 nWL1 nWL2 nWL3 nWL4 nWL5 nWL6 nWL7 nWL8 nWL9 nWL10 nWL11 nWL12 nWL13 nWL14 nWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR PCH_B SAE VREF VDD VSS trovane_column
 
 * start states
 * Every latch, the sense amplifier's hold latch too, gets a state, because a symmetric

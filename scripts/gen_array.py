@@ -28,15 +28,15 @@ def column():
     nwl = " ".join(f"nWL{r}" for r in range(ROWS))
     rwl = " ".join(f"RWL{r}" for r in range(ROWS))
     lines = [HEADER, "* Trovane column: 16 cells, precharge, REF dummy, write driver, sense amplifier", ""]
-    lines.append(f".subckt trovane_column D Q nBL REF BL {wl} {nwl} {rwl} PCH_B SAE VREF VDD VSS")
+    lines.append(f".subckt trovane_column D Q nBL REF BL {wl} {nwl} {rwl} RWLR PCH_B SAE VREF VDD VSS")
     lines.append("")
     lines.append("* cells, row 0 nearest the periphery")
     for r in range(ROWS):
         lines.append(f"XC{r} BL nBL WL{r} nWL{r} RWL{r} S{r} SB{r} VDD VSS trovane_bitcell")
     lines.append("")
     lines.append("* periphery")
-    lines.append("XPRE nBL REF VREF PCH_B VDD trovane_precharge")
-    lines.append("XDUM REF VSS trovane_ref_dummy")
+    lines.append("XPRE nBL REF VREF PCH_B VDD VSS trovane_precharge")
+    lines.append("XDUM REF RWLR PCH_B VDD VSS trovane_ref_dummy")
     lines.append("XWD D BL VDD VSS trovane_write_driver")
     lines.append("XSA nBL REF SAE Q VDD VSS trovane_sense_amp")
     lines.append("")
@@ -70,19 +70,23 @@ def top():
             f"XRD{r} PA{r % 4} PB{r // 4} WLE_L RWLE_L PCH_B_L WL{r} nWL{r} RWL{r} VDD VSS trovane_row_driver"
         )
     lines.append("")
+    lines.append("* replica row: a row driver selected for good and kept from writing drives RWLR")
+    lines.append("XRDR VSS VSS VSS RWLE_L PCH_B_L WLR nWLR RWLR VDD VSS trovane_row_driver")
+    lines.append("")
     lines.append("* columns")
     wl = " ".join(f"WL{r}" for r in range(ROWS))
     nwl = " ".join(f"nWL{r}" for r in range(ROWS))
     rwl = " ".join(f"RWL{r}" for r in range(ROWS))
     for c in range(COLUMNS):
         lines.append(
-            f"XCOL{c} D{c} Q{c} nBL{c} REF{c} BL{c} {wl} {nwl} {rwl} PCH_B_L SAE_L VREF VDD VSS trovane_column"
+            f"XCOL{c} D{c} Q{c} nBL{c} REF{c} BL{c} {wl} {nwl} {rwl} RWLR PCH_B_L SAE_L VREF VDD VSS trovane_column"
         )
     lines.append("")
     lines.append("* row wires across 16 columns")
     for r in range(ROWS):
         for net in ("WL", "nWL", "RWL"):
             lines.append(cap(f"{net}{r}", f"{net}{r}", ROW_WIRE_FF))
+    lines.append(cap("RWLR", "RWLR", ROW_WIRE_FF))
     lines.append("")
     lines.append("* control and predecoded wires")
     lines.append(cap("PCH", "PCH_B_L", ROW_WIRE_FF + COLUMN_WIRE_FF))

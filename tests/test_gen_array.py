@@ -26,3 +26,19 @@ def test_wire_estimate_of_a_column_line():
     assert re.search(r"^CREF REF VSS 6\.14f$", column, re.M)
     top = gen_array.top()
     assert re.search(r"^CWL7 WL7 VSS 8\.83f$", top, re.M)
+
+
+def test_replica_row_drives_the_ref_dummies_of_every_column():
+    top = gen_array.top()
+    replica = re.findall(r"^XRDR (\S+) (\S+) (\S+) (\S+) (\S+) \S+ \S+ (\S+) VDD VSS trovane_row_driver$", top, re.M)
+    assert replica == [("VSS", "VSS", "VSS", "RWLE_L", "PCH_B_L", "RWLR")]
+    columns = re.findall(r"^XCOL\d+ .* RWL15 (\S+) PCH_B_L SAE_L VREF VDD VSS trovane_column$", top, re.M)
+    assert columns == ["RWLR"] * 16
+    assert re.search(r"^CRWLR RWLR VSS 8\.83f$", top, re.M)
+
+
+def test_column_ref_dummy_follows_the_replica_row():
+    column = gen_array.column()
+    assert re.search(r"^\.subckt trovane_column .* RWL15 RWLR PCH_B SAE VREF VDD VSS$", column, re.M)
+    assert re.search(r"^XDUM REF RWLR PCH_B VDD VSS trovane_ref_dummy$", column, re.M)
+    assert re.search(r"^XPRE nBL REF VREF PCH_B VDD VSS trovane_precharge$", column, re.M)
