@@ -22,11 +22,12 @@ XNWL WL WA VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 XPWL WL WA VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * nWL, two stages after WA
-* the first stage is small so the WL to nWL skew stays near one light inverter delay
-XNWM WM WA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPWM WM WA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The extra stage makes nWL trail WL, most when WL falls and nWL rises through a PMOS at ss_cold.
+* A first stage of 0.84/1.26 and a 4.0 um pull-up keep that skew under 100 ps.
+XNWM WM WA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPWM WM WA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNNW nWL WM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPNW nWL WM VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPNW nWL WM VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * read select, NAND3 of SEL, RWLE and PCH_B, so RWL stays low while precharge is on
 XNRA RA SEL R1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
