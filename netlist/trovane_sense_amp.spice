@@ -8,15 +8,23 @@
 * pair's width at minimum length, sized for 0.7 ns at ss_cold with 100 mV in
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair
-* 1 um2 of gate each for about 7 mV of pair mismatch, no larger, to limit the kick on nBL and REF
-XINP XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINN XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, two fingers a side
+* 2 um2 of gate a side keeps the pair's share of the offset near 5 mV. The kick on nBL and REF grows
+* with it and stays common mode, because REF carries nBL's load. Fingers let the pair be drawn
+* common-centroid (ABBA).
+XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINN1 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINN2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cross-coupled NMOS
-* 1 um2 each, their Vt difference reaches the input almost unattenuated at a VDD common mode
-XLN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled NMOS, two fingers a side
+* Their Vt difference reaches the input almost unattenuated at a VDD common mode, so they get the
+* pair's 2 um2 a side. At L = 0.25 rather than 0.5 they regenerate fast enough to keep 0.7 ns at
+* ss_cold with 100 mV in.
+XLN1 OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN2 OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP1 OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP2 OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled PMOS
 * 0.3 um2, they switch on only after the NMOS pair has split the outputs
