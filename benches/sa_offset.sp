@@ -63,17 +63,19 @@ Xdummy ref rwlr pch_b VDD 0 trovane_ref_dummy
 Cwire_nbl nbl 0 6.1f
 Cwire_ref ref 0 6.1f
 
-* PCH_B rises at 2 ns, SAE one tick later, decision read two ticks after SAE
-Vpch pch_drive 0 pwl(0 0 2n 0 2.15n {vdd})
+* PCH_B rises at 0.5 ns, SAE one tick later, decision read 4.5 ns after SAE
+* The operating point already holds the precharged state, so the run starts just before PCH_B rises.
+Vpch pch_drive 0 pwl(0 0 0.5n 0 0.65n {vdd})
 Rpch pch_drive pch_b 500
-Vsae sae_drive 0 pwl(0 0 4.5n 0 4.65n {vdd})
+Vsae sae_drive 0 pwl(0 0 3n 0 3.15n {vdd})
 Rsae sae_drive sae 500
 
 * sense amplifier with its output wire
 Xsa nbl ref sae q VDD 0 trovane_sense_amp
 Cq q 0 10f
 
-.tran 5p 9.5n
+* a 25 ps step ceiling, the step control resolves the edges
+.tran 5p 8n 0 25p
 
 .control
 * bracket edges, decision must be 1 at the low end and 0 at the high end
@@ -84,10 +86,10 @@ set found = 1
 alterparam vref_shift = $shift_lo
 reset
 run
-meas tran vsup find v(VDD) at=9.4n
-meas tran qv find v(q) at=9.4n
-meas tran outn find v(xsa.outn) at=9.0n
-meas tran outp find v(xsa.outp) at=9.0n
+meas tran vsup find v(VDD) at=7.9n
+meas tran qv find v(q) at=7.9n
+meas tran outn find v(xsa.outn) at=7.5n
+meas tran outp find v(xsa.outp) at=7.5n
 let sae_start = 0.1 * vsup
 meas tran t_edge when v(sae)=sae_start rise=1
 meas tran vinp find v(nbl) at=t_edge
@@ -104,10 +106,10 @@ end
 alterparam vref_shift = $shift_hi
 reset
 run
-meas tran vsup find v(VDD) at=9.4n
-meas tran qv find v(q) at=9.4n
-meas tran outn find v(xsa.outn) at=9.0n
-meas tran outp find v(xsa.outp) at=9.0n
+meas tran vsup find v(VDD) at=7.9n
+meas tran qv find v(q) at=7.9n
+meas tran outn find v(xsa.outn) at=7.5n
+meas tran outp find v(xsa.outp) at=7.5n
 let sae_start = 0.1 * vsup
 meas tran t_edge when v(sae)=sae_start rise=1
 meas tran vinp find v(nbl) at=t_edge
@@ -133,10 +135,10 @@ if $found = 1
     alterparam vref_shift = $shift_mid
     reset
     run
-    meas tran vsup find v(VDD) at=9.4n
-    meas tran qv find v(q) at=9.4n
-    meas tran outn find v(xsa.outn) at=9.0n
-    meas tran outp find v(xsa.outp) at=9.0n
+    meas tran vsup find v(VDD) at=7.9n
+    meas tran qv find v(q) at=7.9n
+    meas tran outn find v(xsa.outn) at=7.5n
+    meas tran outp find v(xsa.outp) at=7.5n
     let sae_start = 0.1 * vsup
     meas tran t_edge when v(sae)=sae_start rise=1
     meas tran vinp find v(nbl) at=t_edge
