@@ -15,7 +15,8 @@ BENCH ?=
 
 NETLISTS := netlist/trovane_column.spice netlist/trovane_sram16x16.spice
 STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
-    build/stim/drive_read_access.txt build/stim/drive_power.txt build/stim/drive_idle.txt
+    build/stim/drive_read_access.txt build/stim/drive_power.txt build/stim/drive_idle.txt \
+    build/stim/drive_read_slow.txt
 KIT_BUFFER := build/extracted/sky130_fd_sc_hd__buf_2.spice
 
 .PHONY: all netlists stimulus test signoff pattern mc core drc lvs pex model flow clean

@@ -21,7 +21,11 @@ module trovane_drive_tb (
     output logic probe
 );
 
+`ifdef READ_SLOW
+  localparam int MOVE_TICK = 10;
+`else
   localparam int MOVE_TICK = 3;
+`endif
   localparam int MAXOPS = 40;
 
   logic op_en[MAXOPS];
@@ -47,7 +51,14 @@ module trovane_drive_tb (
 
   initial begin
     nops = 0;
-`ifdef READ_ACCESS
+`ifdef READ_SLOW
+    // the READ_ACCESS sequence in SLOW, A and D moved on SLOW tick 10
+    add(1, 0, 4'b0001, 16'h0000, 0);
+    add(1, 0, 4'b0010, 16'h0000, 1);
+    add(1, 1, 4'b0001, 16'hFFFF, 0);
+    add(1, 1, 4'b0010, 16'h0000, 0);
+    add(1, 0, 4'b0010, 16'h0000, 1);
+`elsif READ_ACCESS
     // one column: a[0] selects row 0 and a[1] the other 15 rows (both active low).
     // Row 0 starts at 1 and the others at 0. Reading the others sets Q to 0 before
     // the '1' read, which leaves Q at 1 before the '0' read.
@@ -130,11 +141,17 @@ module trovane_drive_stim;
   logic [15:0] d;
   logic pch_b, wle, rwle, sae, last;
 
+`ifdef READ_SLOW
+  localparam logic SPD = 1'b0;
+`else
+  localparam logic SPD = 1'b1;
+`endif
+
   always #1250 clk_in = ~clk_in;
   initial #6100 rst_n = 1'b1;
 
   trovane_ctrl ctrl (
-      .clk(clk), .rst_n(rst_n), .spd(1'b1), .en(en), .we(we),
+      .clk(clk), .rst_n(rst_n), .spd(SPD), .en(en), .we(we),
       .pch_b(pch_b), .wle(wle), .rwle(rwle), .sae(sae), .last(last)
   );
 
@@ -145,7 +162,9 @@ module trovane_drive_stim;
 
   wire [24:0] row = {clk, en, we, a, d, cyc_read, probe};
 
-`ifdef READ_ACCESS
+`ifdef READ_SLOW
+  localparam realtime STOP = 700ns;
+`elsif READ_ACCESS
   localparam realtime STOP = 160ns;
 `elsif IDLE
   localparam realtime STOP = 600ns;
