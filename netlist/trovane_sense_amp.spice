@@ -9,9 +9,9 @@
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, two fingers a side
-* 2 um2 of gate a side keeps the pair's share of the offset near 5 mV. The kick on nBL and REF grows
-* with it and stays common mode, because REF carries nBL's load. Fingers let the pair be drawn
-* common-centroid (ABBA).
+* 2 um2 of gate a side, twice the first cut, for an offset sigma near 6 mV with the latch below.
+* The kick on nBL and REF grows with it and stays common mode, because REF carries nBL's load.
+* Fingers let the pair be drawn common-centroid (ABBA).
 XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINN1 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
