@@ -9,7 +9,7 @@ CTRL_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # The RTL places kit cells by name, so every Icarus run of it reads the kit's models
 CTRL_SIM_SOURCES := $(CTRL_KIT_VERILOG)/primitives.v $(CTRL_KIT_VERILOG)/sky130_fd_sc_hd.v
 
-.PHONY: ctrl-synth ctrl-spice ctrl-reset ctrl-test
+.PHONY: ctrl-synth ctrl-spice ctrl-reset ctrl-test sta
 
 ctrl-synth: $(CTRL_NETLIST)
 
@@ -18,7 +18,7 @@ $(CTRL_NETLIST): rtl/trovane_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p $(CTRL_BUILD)
 	TMPDIR=/tmp CTRL_OUT=$(CTRL_BUILD) yosys -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
 	@awk '$$NF ~ /__(df|sdf|edf)/ {n += $$1} END {print "flip-flops: " n}' $(CTRL_BUILD)/trovane_ctrl_stat.txt
-	@grep -c "^ *\.CLK(clk)" $@ | sed "s/^/on the 400 MHz clock (with the clock gate): /"
+	@awk '/^ *sky130_fd_sc_hd__/ {cell = $$1} /^ *\.CLK\(clk\)/ && cell ~ /__df/ {n++} END {print "on the free 400 MHz clock: " n}' $@
 
 ctrl-spice: $(CTRL_SPICE)
 
@@ -33,3 +33,7 @@ ctrl-reset:
 
 ctrl-test:
 	$(or $(TEST_PYTHON),/usr/bin/python3) -m pytest -q tests/test_gen_ctrl_spice.py
+
+# Setup and hold at ss_n40C_1v40 and ff_n40C_1v95; fails below the bars
+sta: $(CTRL_NETLIST)
+	$(or $(PYTHON),python3) scripts/sta_ctrl.py $(CTRL_NETLIST) --logs $(CTRL_BUILD)

@@ -11,7 +11,20 @@ yosys synth -top trovane_ctrl -flatten
 yosys splitnets
 yosys rename -wire t:*DFF*
 yosys dfflibmap -liberty $lib
-yosys abc -dont_use *lpflow* -liberty $lib
+# Logic maps to single-stage gates only (the two-level cells and nor4 are slow at
+# ss_n40C_1v40), with inverters where a polarity is missing
+set single_stage {nand2_1 nand3_1 nor2_1 nor3_1 a21oi_1 a22oi_1 a31oi_1 a211oi_1
+                  o21ai_0 o22ai_1 o31ai_1 o211ai_1 inv_1 clkinv_1}
+set fh [open $lib]
+set cells [regexp -all -inline {cell \("sky130_fd_sc_hd__(\w+)"\)} [read $fh]]
+close $fh
+set dont_use {}
+foreach {match cell} $cells {
+    if {[lsearch -exact $single_stage $cell] < 0 && ![string match {d[fl]*} $cell] && ![string match {s[de]*} $cell] && ![string match edf* $cell] && $cell ne "conb_1"} {
+        lappend dont_use -dont_use sky130_fd_sc_hd__$cell
+    }
+}
+yosys abc -D 1000 -liberty $lib {*}$dont_use
 yosys opt_clean -purge
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
