@@ -7,7 +7,9 @@
 // high, at a cycle end. It has no delays of its own: ngspice may step back in
 // time, and only input events keep Icarus from running ahead of it. The operation list is chosen at compile time (READ_ACCESS, POWER or
 // IDLE). cyc_read is high through each read cycle and probe through the read
-// cycles that the bench measures.
+// cycles that the bench measures. In POWER a read drives D with the complement of
+// the word it expects, and chk marks the last tick of each read cycle, when the bench
+// samples Q against exp and addr.
 
 module trovane_drive_tb (
     input logic clk_in,
@@ -18,7 +20,10 @@ module trovane_drive_tb (
     output logic [3:0] a,
     output logic [15:0] d,
     output logic cyc_read,
-    output logic probe
+    output logic probe,
+    output logic chk,
+    output logic [3:0] addr,
+    output logic [15:0] exp
 );
 
   localparam int MOVE_TICK = 3;
@@ -29,6 +34,7 @@ module trovane_drive_tb (
   logic op_probe[MAXOPS];
   logic [3:0] op_a[MAXOPS];
   logic [15:0] op_d[MAXOPS];
+  logic [15:0] op_x[MAXOPS];
   int nops;
 
   function automatic logic [15:0] board(input logic [3:0] row);
@@ -42,6 +48,7 @@ module trovane_drive_tb (
     op_a[nops] = row;
     op_d[nops] = data;
     op_probe[nops] = p;
+    op_x[nops] = data;
     nops = nops + 1;
   endtask
 
@@ -64,7 +71,8 @@ module trovane_drive_tb (
     // power: alternating checkerboard write and read, two rows of warm-up
     for (int row = 0; row < 10; row++) begin
       add(1, 1, 4'(row), board(4'(row)), row >= 2);
-      add(1, 0, 4'(row), 16'h0000, row >= 2);
+      add(1, 0, 4'(row), board(4'(row)), row >= 2);
+      op_d[nops-1] = ~board(4'(row));
     end
 `endif
     // the clock stops at the end of the first idle cycle
@@ -78,6 +86,9 @@ module trovane_drive_tb (
   int next = 0;
   logic pend_read = 1'b0;
   logic pend_probe = 1'b0;
+  logic [15:0] pend_exp = 16'h0000;
+  logic [15:0] read_exp = 16'h0000;
+  logic [3:0] read_addr = 4'd0;
 
   // once stopped, the clock finishes its high half and stays low
   always @(posedge last) if (next >= nops) run = 1'b0;
@@ -98,6 +109,8 @@ module trovane_drive_tb (
       tick <= 0;
       cyc_read <= pend_read;
       probe <= pend_probe;
+      read_exp <= pend_exp;
+      read_addr <= a;
       pend_read <= 1'b0;
       pend_probe <= 1'b0;
     end else if (tick >= 0) begin
@@ -111,23 +124,28 @@ module trovane_drive_tb (
       d <= op_d[next];
       pend_read <= op_en[next] && !op_we[next];
       pend_probe <= op_probe[next];
+      pend_exp <= op_x[next];
       next <= next + 1;
     end
   end
+
+  assign chk = last && cyc_read;
+  assign addr = read_addr;
+  assign exp = read_exp;
 
 endmodule
 
 // Runs the stimulus against the controller's RTL and writes its outputs as an
 // XSPICE d_source file, one row per change: time in seconds, then clk en we
-// a[3:0] d[15:0] cyc_read probe. The bench's transistor controller starts from
+// a[3:0] d[15:0] cyc_read probe, and in POWER chk addr[3:0] exp[15:0]. The bench's transistor controller starts from
 // the same reset edge, so its cycle-end marker falls on the same clock edges.
 module trovane_drive_stim;
 
   logic clk_in = 1'b0;
   logic rst_n = 1'b0;
-  logic clk, en, we, cyc_read, probe;
-  logic [3:0] a;
-  logic [15:0] d;
+  logic clk, en, we, cyc_read, probe, chk;
+  logic [3:0] a, addr;
+  logic [15:0] d, exp;
   logic pch_b, wle, rwle, sae, last;
 
   always #1250 clk_in = ~clk_in;
@@ -140,10 +158,16 @@ module trovane_drive_stim;
 
   trovane_drive_tb drive (
       .clk_in(clk_in), .last(last), .clk(clk), .en(en), .we(we), .a(a), .d(d),
-      .cyc_read(cyc_read), .probe(probe)
+      .cyc_read(cyc_read), .probe(probe), .chk(chk), .addr(addr), .exp(exp)
   );
 
-  wire [24:0] row = {clk, en, we, a, d, cyc_read, probe};
+`ifdef POWER
+  localparam int WIDTH = 46;
+  wire [WIDTH-1:0] row = {clk, en, we, a, d, cyc_read, probe, chk, addr, exp};
+`else
+  localparam int WIDTH = 25;
+  wire [WIDTH-1:0] row = {clk, en, we, a, d, cyc_read, probe};
+`endif
 
 `ifdef READ_ACCESS
   localparam realtime STOP = 160ns;
@@ -153,6 +177,6 @@ module trovane_drive_stim;
   localparam realtime STOP = 520ns;
 `endif
 
-  trovane_stim_file #(.WIDTH(25), .STOP(STOP)) writer (.row(row));
+  trovane_stim_file #(.WIDTH(WIDTH), .STOP(STOP)) writer (.row(row));
 
 endmodule
