@@ -1,0 +1,28 @@
+# Controller: SLOW ticks still move at ss_cold and 1.40 V
+
+## Symptom
+
+`signoff sim signoff/trovane.toml ctrl_tran_slow --corner ss_cold` (the repaired controller on
+extracted kit cells, SLOW cycles at vdd_slow = 1.40 V) printed tick_errors = 12. The cycle
+ends stayed on tick 39, and the block counter and the samples acted on the right cycles, but
+the output edges that depend on a phase decode moved:
+
+| edge | table tick | ss_cold tick |
+|---|---|---|
+| `rwle` and `wle` off | 8 | 9 |
+| `sae` on | 3 | 4 |
+| `pch_b` off | 10 | never, until the next read |
+
+The FAST bench at vdd met every tick at all five corners.
+
+## Cause
+
+These are the endpoints that OpenSTA shows 0.67 to 1.18 ns short at ss_n40C_1v40: a Johnson
+bit through two or three gate levels into the output register. At the edge that should end
+the hold, the register still takes the old value, so the output moves one tick late, and
+`pch_b` keeps holding itself. Why these paths have more than one gate is in the note on
+setup at ss_n40C_1v40.
+
+## Fix
+
+None yet. The same netlist keeps its ticks in FAST at 1.62 V and above.
