@@ -16,8 +16,18 @@ bar of 0.1 ns:
 | Johnson bit 0 | -0.08 |
 | `last` | -0.07 |
 
-The same netlist has 1.43 ns at ff_n40C_1v95 and 0.49 ns at ss_n40C_1v60, and no hold
-violation at either corner.
+The worst paths of that run at the two corners of `make sta`:
+
+| corner | check | slack (ns) | worst path |
+|---|---|---|---|
+| ss_n40C_1v40 | setup | -1.180 | Johnson bit 1 (`j1_reg`) to `pch_b` |
+| ss_n40C_1v40 | hold | 0.183 | reset release to `fast_read` (removal) |
+| ff_n40C_1v95 | setup | 1.427 | pin `en` to its sample |
+| ff_n40C_1v95 | hold | 0.149 | `spd_sample` to the gated `slow` register |
+
+Inputs are driven by a buf_2 and arrive 1.0 ns after the clock at most and 0.3 ns at least,
+and the outputs carry 10 fF and 0.5 ns of output delay. At ss_n40C_1v60 the worst setup slack
+of the same netlist is 0.485 ns.
 
 ## Cause
 
