@@ -1,4 +1,4 @@
-# Controller: SLOW ticks still move at ss_cold and 1.40 V
+# Controller: SLOW ticks still move at ss_cold and sf_cold, 1.40 V
 
 ## Symptom
 
@@ -7,13 +7,16 @@ extracted kit cells, SLOW cycles at vdd_slow = 1.40 V) printed tick_errors = 12.
 ends stayed on tick 39, and the block counter and the samples acted on the right cycles, but
 the output edges that depend on a phase decode moved:
 
-| edge | table tick | ss_cold tick |
-|---|---|---|
-| `rwle` and `wle` off | 8 | 9 |
-| `sae` on | 3 | 4 |
-| `pch_b` off | 10 | never, until the next read |
+| edge | table tick | ss_cold tick | sf_cold tick |
+|---|---|---|---|
+| `rwle` and `wle` off | 8 | 9 | 8 |
+| `sae` on | 3 | 4 | 3 |
+| `pch_b` off | 10 | never, until the next read | never, until the next read |
 
-The FAST bench at vdd met every tick at all five corners.
+At sf_cold (the same bench and netlist) tick_errors was 7, and in both runs the row reads as
+not measured, because the second read's `pch_b` edges were never found. SLOW at 1.40 V met
+every tick at tt and fs_hot, and at ff_hot at its 1.98 V. The FAST bench met every tick at all
+five corners.
 
 ## Cause
 
