@@ -35,8 +35,9 @@ module trovane_ctrl (
 
     // Phase counter
     // Bit 1 is kept inverted and the loop closes through Q_N pins, so only the
-    // correction gate sits in it. Reset leaves the illegal state 0010, which the
-    // gate brings into the main cycle within five ticks, as it does every other one.
+    // correction gate sits in it. Bits 0 and 1 have no reset pin and settle within two
+    // edges while reset holds bits 2 and 3 at 0. The gate brings every illegal state
+    // into the main cycle within five ticks.
     logic j0, j0_n, j1_n, j1, j2, j3, j0_next;
 
     sky130_fd_sc_hd__a21oi_1 j0_gate (.A1(j1_n), .A2(j2), .B1(j3), .Y(j0_next));
