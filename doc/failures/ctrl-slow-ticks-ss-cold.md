@@ -29,3 +29,11 @@ setup at ss_n40C_1v40.
 ## Fix
 
 None yet. The same netlist keeps its ticks in FAST at 1.62 V and above.
+
+## SLOW at 1.30 V
+
+The same bench run once at each corner with `--at vdd_slow=1.30` met every tick at tt, ff_hot
+and fs_hot. At ss_cold and sf_cold `last` rose once, at the end of the cycle before the first
+read, and never fell again, so no cycle started and the row reads as not measured. No design
+attempt is spent there, because no sky130_fd_sc_hd flip-flop runs at 400 MHz at that supply
+and temperature.
