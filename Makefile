@@ -19,7 +19,7 @@ STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
     build/stim/drive_read_slow.txt
 KIT_BUFFER := build/extracted/sky130_fd_sc_hd__buf_2.spice
 
-.PHONY: all netlists stimulus test signoff pattern mc core drc lvs pex model flow clean
+.PHONY: all netlists stimulus test signoff pattern mc crossings core drc lvs pex model flow clean
 
 all: netlists stimulus $(KIT_BUFFER) ctrl-spice
 
@@ -65,6 +65,9 @@ pattern: all
 
 mc: all
 	@$(PYTHON) scripts/run_mc.py --config $(CONFIG) --bench '$(BENCH)'
+
+crossings: all
+	@$(PYTHON) scripts/run_crossings.py --config $(CONFIG)
 
 core drc lvs pex:
 	@echo "make $@: the drawn column is not built yet (klayout.db layout, Magic and netgen decks are missing)" >&2; exit 2

@@ -22,14 +22,14 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - blocks power_fast
      - About ten flip-flops on the free clock; SLOW's divide by five and the tick-0 samples behind a
        dlclkp clock gate.
-     - power bench, controller as extracted kit cells: 0.436 mW at tt, of which the controller takes 0.308 mW and the macro 0.128 mW (``signoff sim ... power --corner tt``). The controller is over its 0.18 mW budget, because the hand-placed one-gate paths need 13 flip-flops on the free clock, not ten; the row is met.
+     - power bench, controller as extracted kit cells: POWER_FIGURES The controller has 15 flip-flops on the free clock, the most that the row allows at about 23 uW each.
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
      - blocks pattern and read_access
      - Per-column REF sampled from VREF by a PMOS matched to the precharge device, on a dummy load
        equal to nBL's.
-     - read_access prints the '1' margin after the kick: read_access prints ``one_margin_mv``, nBL minus REF 50 ps after SAE rises in a '1' read with the other 15 cells at 0: 42.8 mV at tt, 56.6 mV at sf_cold, 32.3 mV at ff_hot (``signoff sim ... read_access --corner C``). The kick itself is about 250 mV on both nodes, common mode.
+     - read_access prints ``read_margin_mv``, nBL minus REF in a '1' read at the instant SAE crosses 10 % of VDD (row read_margin, at least 75 mV). The kick itself is about 250 mV on both nodes, common mode. The margin that REF keeps is covered by L2 and L5 below.
    * - 3
      - D moved at the WLE-off tick writes the next word into the old row, because WL falls up to
        3 ns late at ss_cold and 1.40 V.
@@ -41,14 +41,14 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - At ss_n40C_1v40 a flip-flop with one AND2 before it needs 2.65 ns against a 2.38 ns tick.
      - blocks ctrl_setup_slack
      - At most one gate before each 400 MHz flip-flop; mode decodes registered a tick early.
-     - not built yet: the controller's OpenROAD flow. The controller's gates are placed by hand so that every flip-flop input has one gate on its internal paths; the read decode of the raw EN and WE pins is a second gate on the input path only. ctrl_setup_slack stays pending.
+     - Unmet. ``make sta`` (OpenSTA, clock propagated, 5 % derate) prints -1.180 ns of setup slack at ss_n40C_1v40, because the outputs still sit behind two or three gates (see L7). The OpenROAD flow is not built yet, so ctrl_setup_slack stays pending.
    * - 5
      - Reset released inside the removal window lets counter bits leave reset on different edges;
        the ring loses its token and the macro stops.
      - stuck state
      - Reset asserted at once, released through two flip-flops; every illegal counter state returns
        to idle within one cycle.
-     - ctrl_reset (Icarus, 32 resets released at every phase) prints 0 unknown outputs; ctrl_tran holds every output edge of the extracted-cell controller to its tick. The self-checking ctrl_bench around the model is not built yet.
+     - ctrl_reset (Icarus, 32 resets released at every phase, 4,539 edges checked) prints 0 unknown outputs. A buf_1 now drives the release, so it clears the removal window (hold 0.183 ns at ss_n40C_1v40 in ``make sta``). The illegal-state cases of the self-checking ctrl_bench are not built yet.
    * - 6
      - At ss_n40C_1v28 no sky130_fd_sc_hd flip-flop meets a 2.5 ns tick, so SLOW at 1.30 V can't
        run from this controller.
@@ -68,7 +68,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - minor
      - read_access and write_time carry the other 15 columns' loads on SAE, PCH_B, WL, nWL and RWL;
        write_time prints the WL to nWL skew at the far column.
-     - write_time carries 15 cells and the row wire on WL and nWL and prints ``wl_skew_ps``: 62 ps at tt, 109 ps at ss_cold against the 100 ps budget. read_access carries 15 sense amplifiers, 15 precharge blocks and 14 row drivers on SAE, PCH_B, WLE and RWLE.
+     - write_time carries 15 cells and the row wire on WL and nWL and prints ``wl_skew_ps``. The first landing's clean-clone sign-off printed 140.6 ps at ss_cold, all of it on the edge that ends a write, against the 100 ps budget (an earlier single run had read 109 ps). The budget stays, and the row driver's nWL path changed (first stage 0.84/1.26 um, pull-up 4.0 um): 49.7 ps at tt and 68.7 ps at ss_cold (``signoff sim ... write_time --corner C``, schematic). read_access carries 15 sense amplifiers, 15 precharge and REF dummy blocks and 14 row drivers on SAE, PCH_B, WLE and RWLE.
    * - 9
      - A whole-macro run with the controller as transistors takes about 20 CPU-minutes, and 17 such
        runs miss the 30-minute aim.
@@ -85,9 +85,10 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - EN and WE are sampled at tick 0, the same edge on which RWLE, WLE and PCH_B must act, so the
        output flip-flops can't use the sampled copies.
      - blocks read_access at ss_cold
-     - Raw EN and WE reach the output flip-flops through one complex gate at tick 0; the sampled
-       copies serve the later ticks. Read access is timed from that edge.
-     - the output gates take raw EN and WE at tick 0 (``a32o`` for WLE, ``and2b`` then ``a22o`` for RWLE and PCH_B), and read_access times access from that tick-0 clock edge at the controller's pin: 3.55 ns at tt, 3.93 ns at sf_cold.
+     - First fixed with raw EN and WE at the output gates. That broke the one-gate rule and let a
+       change inside the last tick act at once (L8), so EN, WE and SPD are now sampled one tick
+       earlier, at the edge at which ``last`` rises.
+     - read_access times access from the tick-0 clock edge at the controller's pin: READ_ACCESS_RANGE (``signoff sim ... read_access --corner C``, schematic).
    * - R2
      - Both predecoders wired to A[1:0] leave four working words, and a pattern that writes every
        row and then reads every row still passes, because a checkerboard word depends on A0 alone.
@@ -102,3 +103,117 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - The controller's ``last`` output is high through the last tick of every cycle. A, D, EN, WE
        and stopping the clock are specified against it, and every bench is driven from it.
      - ``last`` is a controller output (high in FAST tick 7 and SLOW tick 39). The pattern sequencers and the stimulus of read_access, power and idle take their ticks from it, and ctrl_tran holds its edges to the table on extracted cells.
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and waveforms were read, short runs were made on them, and OpenSTA was
+run on the controller. A second reading of the controller change added L8 to L11. Every figure
+below is from the schematic with the kit's cells extracted, from ``signoff sim`` runs of this
+revision at the corner named, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and what it shows
+   * - L1
+     - The transistor controller lost its SLOW ticks at 1.40 V at ss_cold and sf_cold (13 and 12
+       edges off, no third cycle end). pattern_slow passed only because it replays the RTL, and
+       ctrl_tran ran SLOW at {vdd}.
+     - blocks SLOW at 1.40 V cold
+     - No set flip-flop and no inverter in the Johnson loop (Q_N to D), the block gate opens in
+       phase 6, and ctrl_tran_slow runs SLOW at {vdd_slow}.
+     - Open. ctrl_tran_slow prints 0 tick errors at tt, ff_hot and fs_hot and 12 and 7 at ss_cold
+       and sf_cold, where ``rwle`` and ``wle`` fall a tick late, ``sae`` rises a tick late and
+       ``pch_b`` stays high. Row ctrl_ticks_slow is pending. At vdd_slow = 1.30 V the controller
+       runs no SLOW cycle at ss_cold and sf_cold and keeps its ticks at the other three corners.
+   * - L2
+     - The '1' margin at the sense instant was 58 mV at tt and 46 mV at ff_hot. The 16 REF samplers
+       bumped VREF through the bench's 500 ohm source when PCH_B rose (16 mV lost at tt), and the
+       selected read port's RWL edge pulled nBL down while REF saw no such edge (24 mV).
+     - yield at ff_hot
+     - Each precharge block carries 32 um2 of NMOS decoupling on VREF (about 4 pF over the macro).
+       A replica row driver drives a dummy RWL line across the columns, and each REF dummy has one
+       read stack on it beside 15 off ports. Own rows read_margin and read_margin_slow, at least
+       75 mV at every corner.
+     - read_access prints ``read_margin_mv`` at the instant SAE crosses 10 % of VDD, after a read
+       of another row: READ_MARGIN_FAST. VREF moves by at most VREF_BUMP as PCH_B rises.
+       read_slow prints READ_MARGIN_SLOW. At ss_cold and sf_cold read_slow gets no SLOW cycle from
+       the transistor controller (L1), so read_margin_slow is pending there.
+   * - L3
+     - The pattern sequencer drove D with the expected word in reads, so a write in a read cycle
+       rewrote the word it was about to check.
+     - hides a class of logic faults
+     - Every read of both pattern benches drives D with the complement of the expected word.
+     - pattern_fast at tt with WLE also rising in read cycles (``wle_gate`` A3 tied high in a copy
+       of the first landing's RTL, run once outside CI) printed 256 failing bits of 512: 8 bits in
+       every one of the 32 reads, each bit whose expected value was 1. The same revision without the
+       slip printed 0. The slip becomes the logic fault against ctrl_bench when that bench is built.
+   * - L4
+     - pattern_slow_1v30 was printed "not measured", and the model's area figure had a cell area's
+       name.
+     - stretch rows unmeasured
+     - The locked row gained its reason, and the area figure is ``model.macro_area_um2``.
+     - pattern_slow_1v30 is printed by ``signoff run`` at every corner. The model is not built yet.
+   * - L5
+     - A dummy read stack with its lower device tied off keeps RD charged from the previous read and
+       copies only the overlap kick, so the RWL-edge loss grows to about 34 mV.
+     - defeats the L2 fix
+     - The dummy's lower device is driven by PCH_B inverted, so it empties RD while precharge is on
+       and is off before the replica RWL rises.
+     - read_access measures the '1' read right after a read of the other rows. At tt and ss_cold
+       the dummy's RD follows the cell's RD within a few mV.
+   * - L6
+     - With the block gate opened a tick early, SPD was sampled at the edge at which ``last`` rises,
+       while the user rule let it change until tick 0.
+     - corrupts data at a mode change
+     - SPD is sampled with EN and WE at the edge at which ``last`` rises, and the README's rule says
+       so.
+     - ctrl_tran (FAST at {vdd}) and ctrl_tran_slow change SPD inside the last tick and across a
+       clock stop and check that it acts one cycle later: 0 tick errors at every corner in FAST,
+       and at tt, ff_hot and fs_hot in SLOW.
+   * - L7
+     - OpenSTA on the first landing's netlist at ss_n40C_1v40 gave setup slack down to -2.15 ns
+       (dfstp_1, two-level gates a22o, a32o, a221o and o311a).
+     - blocks ctrl_setup_slack and SLOW at 1.40 V
+     - No set flip-flop is left, and ``make sta`` runs OpenSTA at ss_n40C_1v40 and ff_n40C_1v95. No
+       one-gate form of ``rwle``, ``pch_b`` and ``sae`` was found within 15 free-clock
+       flip-flops, so synthesis maps them to two or three levels.
+     - Open. ``make sta``: setup -1.180 ns (``j1_reg`` to ``pch_b``) and hold 0.183 ns at
+       ss_n40C_1v40, setup 1.427 ns and hold 0.149 ns at ff_n40C_1v95. The same netlist has
+       0.485 ns of setup slack at ss_n40C_1v60, so FAST keeps its ticks at every corner.
+   * - L8
+     - Samples of EN and WE behind the early block gate were taken at the edge at which ``last``
+       rises while the user rule let them change until tick 0, so WE dropped inside the last tick
+       wrote D into the next row.
+     - corrupts data
+     - EN, WE and SPD are sampled together at the edge at which ``last`` rises, into free-clock
+       flip-flops, and the README gives that edge.
+     - ctrl_tran and ctrl_tran_slow change EN and WE inside the last tick: the change acts one cycle
+       later, with 0 tick errors where the controller keeps its ticks (L1).
+   * - L9
+     - An ideal-clock STA leaves out the clock gate's own delay (0.58 ns at ss_n40C_1v40).
+     - blocks ctrl_setup_slack
+     - ``make sta`` propagates the clock through both gates. The one exception is a multicycle of
+       two from the gated registers to the free ones, because every decode that reads them one tick
+       after they change is masked there or gives the same value either way.
+     - ``make sta`` as in L7. The exception and its reason are in scripts/sta_ctrl.tcl.
+   * - L10
+     - A Q_N rises 0.55 ns after Q at ss_n40C_1v40, so a gate fed by Q_N misses setup.
+     - blocks ctrl_setup_slack
+     - Gates take Q pins only. A Q_N drives a D pin directly, as in the Johnson loop.
+     - The synthesised netlist has no Q_N on a gate input. The worst path of ``make sta`` starts at
+       a Q pin.
+   * - L11
+     - A decode of a gated bit and a Johnson bit pulses at the start of SLOW ticks 7 and 15, long
+       enough to write a row or fire SAE.
+     - corrupts data in SLOW
+     - Every output, ``last`` included, is registered. The mode and block registers reach the
+       outputs only through the output flip-flops.
+     - ctrl_tran_slow checks that each output's last rising edge is the expected one, so a stray
+       pulse fails it: 0 errors at tt, ff_hot and fs_hot.

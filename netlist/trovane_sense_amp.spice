@@ -9,7 +9,7 @@
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, two fingers a side
-* 2 um2 of gate a side, twice the first cut, for an offset sigma near 6 mV with the latch below.
+* 2 um2 of gate a side, twice the first cut, for an offset sigma of 8 to 9 mV with the latch below.
 * The kick on nBL and REF grows with it and stays common mode, because REF carries nBL's load.
 * Fingers let the pair be drawn common-centroid (ABBA).
 XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,14 +17,12 @@ XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.5
 XINN1 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINN2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cross-coupled NMOS, two fingers a side
-* Their Vt difference reaches the input almost unattenuated at a VDD common mode, so they get the
-* pair's 2 um2 a side. At L = 0.25 rather than 0.5 they regenerate fast enough to keep 0.7 ns at
-* ss_cold with 100 mV in.
-XLN1 OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN2 OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLP1 OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLP2 OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled NMOS
+* Their Vt difference reaches the input almost unattenuated at a VDD common mode. 1 um2 a side at
+* L = 0.25 decides in 0.62 ns at ss_cold with 100 mV in. Two fingers of twice the width took
+* 0.02 mW more in the power bench, because every read charges their gates and drains again.
+XLN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled PMOS
 * 0.3 um2, they switch on only after the NMOS pair has split the outputs

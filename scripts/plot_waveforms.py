@@ -49,11 +49,13 @@ def write_plot(run, out):
 
 
 def read_plot(run, out):
-    names = ["clk", "SAE", "RWL", "nBL", "REF", "Q cell", "QB cell", "Q out"]
+    names = ["clk", "SAE", "RWL", "nBL", "REF", "Q cell", "QB cell", "Q out", "VREF", "RWLR", "PCH_B",
+             "RD cell", "RD dummy"]
     t, v = columns(run / "read_access_waves.txt", names)
-    two_panels(t, v, ("SAE", "RWL", "Q out"), {"nBL": "-", "REF": "-"}, ("Q cell", "QB cell"),
+    two_panels(t, v, ("SAE", "RWL", "RWLR", "Q out"), {"nBL": "-", "REF": "-"}, ("Q cell", "QB cell"),
                "Reads of '1' then '0', one column with the controller as transistors",
-               "the cell's Q and QB stay put while nBL is read", out / "read_access.png", (45, 140))
+               "the cell's Q and QB stay put while nBL is read; REF takes nBL's RWL edge from RWLR",
+               out / "read_access.png", (55, 135))
 
 
 def main():

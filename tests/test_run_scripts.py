@@ -45,3 +45,17 @@ def test_mc_unknown_bench_stops():
         run_mc.commands("signoff/trovane.toml", "pattern_fast")
     with pytest.raises(ValueError):
         run_mc.commands("signoff/trovane.toml", "")
+
+
+def test_crossings_move_the_supply_of_each_mode():
+    import pathlib
+
+    import run_crossings
+
+    runs = dict(run_crossings.runs("signoff/trovane.toml", pathlib.Path("build/crossings")))
+    assert len(runs) == 16
+    assert runs["ff_hot_fast_1v62.read_access"][3:9] == ["read_access", "--corner", "ff_hot", "--at", "vdd=1.62", "--out"]
+    assert runs["ff_hot_slow_1v40.read_slow"][3:8] == ["read_slow", "--corner", "ff_hot", "--at", "vdd_slow=1.40"]
+    assert runs["ss_cold_hold_1v40.snm"][5:8] == ["ss_cold", "--at", "vdd=1.40"]
+    folders = [command[command.index("--out") + 1] for command in runs.values()]
+    assert len(set(folders)) == len(folders)

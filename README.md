@@ -17,59 +17,80 @@ to 1.98 V), chosen by the SPD pin.
  | trovane_ctrl    |  last   | predecoders |   | 16 columns, each:                |
  | Johnson counter +-------> |  2 x (2->4) |   |  write driver -> BL              |
  | 400 MHz, kit    |         +------+------+   |  16 ten-transistor cells         |
- | cells           |                |          |  precharge on nBL, VREF -> REF   |
- +--+---+---+---+--+         +------v------+   |  REF dummy (16 off read ports)   |
-    |   |   |   |            | 16 row      |==>|  StrongARM sense amp nBL vs REF  |
-    |   |   |   +----------->| drivers     |   |  -> Q                            |
-    |   |   +---- WLE ------>| WL nWL RWL  |   +----------------+-----------------+
-    |   +-------- RWLE ----->+-------------+                    |
+ | cells           |                |          |  precharge on nBL, VREF -> REF,  |
+ +--+---+---+---+--+         +------v------+   |  VREF decoupling                 |
+    |   |   |   |            | 16 row      |==>|  REF dummy: 15 off read ports    |
+    |   |   |   |            | drivers and |   |  and a replica stack on RWLR     |
+    |   |   |   +----------->| one replica |   |  StrongARM sense amp nBL vs REF  |
+    |   |   +---- WLE ------>| row (RWLR)  |   |  -> Q                            |
+    |   +-------- RWLE ----->+-------------+   +----------------+-----------------+
     +--- PCH_B, SAE through the control drivers to the columns  v Q[15:0]
 ```
+
+## Read path
+
+A read precharges nBL to VDD while PCH_B is low, and at the same time samples VREF onto the
+column's own REF node through a matched PMOS. When PCH_B rises, both nodes float on the same
+load, and the selected read port discharges nBL for a '0'. The sense amplifier fires as SAE rises
+and compares nBL with REF. Its kick, about 250 mV on each input, is common mode because REF carries
+nBL's load. Two details keep REF following nBL's edges so that the 100 mV of the reference stays
+intact until SAE fires:
+
+- VREF is decoupled inside the macro. Every precharge block carries 32 um2 of NMOS gate on VREF,
+  about 4 pF over the macro, so the charge that the 16 samplers push into VREF as PCH_B rises
+  moves it by only 1 to 4 mV. The benches feed VREF from a 500 ohm source.
+- A replica row driver, always selected and never writing, drives a dummy read wordline (RWLR)
+  across the columns. Each REF dummy has one read stack on RWLR beside 15 off ports, so REF sees
+  the same RWL edge, the same charge sharing with an empty RD node, and the same 16 read ports as
+  nBL. The stack's lower device empties its RD node while precharge is on.
+
+The own rows read_margin (FAST) and read_margin_slow (SLOW) hold nBL minus REF in a '1' read, at
+the instant SAE crosses 10 % of VDD, to at least 75 mV, five times the specification's 15 mV limit
+on the sense amplifier's offset sigma. Each '1' read is measured right after a read of another row,
+with the other 15 cells of the column at 0.
 
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads and with the kit's standard
-cells extracted from their layout. No layout of the macro is drawn yet. The figures come from
-`signoff sim signoff/trovane.toml BENCH --corner C` runs of this revision, one bench at one corner
-(`--samples 30` for the mismatch rows); the CI run's report, build/signoff/trovane/report.json and
-its table spec/table.md, holds the same rows at every corner.
+cells extracted from their layout. No layout of the macro is drawn yet. The figures come from the
+clean-clone CI run of this revision (`signoff run signoff/trovane.toml`), whose report is
+build/signoff/trovane/report.json with its table spec/table.md.
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read_access (ns) | at most 6 | 3.67 | 4.34 | 3.38 | 4.08 | 3.94 |
-| write_time (ns) | at most 1.5 | 0.245 | 0.353 | 0.197 | 0.330 | 0.298 |
-| hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
-| sa_offset, sigma (mV) | at most 15 | 12.2 | 10.4 | 13.5 | 10.7 | 12.2 |
-| idle_current (uA) | at most 15 | | | 2.24 | | |
-| power_fast (mW) | at most 0.5 | 0.436 | | | | |
+RESULTS_TABLE
 
-The stretch rows are read_access_4ns (4 ns: met at tt, ff_hot and fs_hot, missed at ss_cold and
-sf_cold) and pattern_slow_1v30 (SLOW at 1.30 V, judged on the macro with the controller's RTL).
-The sign-off prints pattern_slow_1v30 as not measured, because the SLOW deck takes its supply from
-vdd_slow alone; the single-corner runs measured 0 failing bits at 1.30 V at tt, ff_hot, sf_cold and
-fs_hot.
-The '1' margin after the sense amplifier's kick, nBL minus REF 50 ps after SAE rises, is 43 mV at
-tt and 32 mV at ff_hot. The timed model, the controller's flow and the drawn column are not built
-yet, so their rows stand in signoff/pending.
+RESULTS_NOTES
 
-The two plots show the cell at work on the schematic at tt. In the write (doc/plots/write_time.png,
-from the write_time bench) the nodes NB and PB, between inverter B and its cut devices, float
-while WL is high, so BL sets Q through the transmission gate with nothing to fight. In the read
-(doc/plots/read_access.png, from the read_access bench) nBL falls for a '0' while the cell's Q and
-QB move by less than 1 mV.
+The two plots show the cell at work on the schematic at tt, from `signoff sim` runs of this
+revision. In the write (doc/plots/write_time.png, from the write_time bench) the nodes NB and PB,
+between inverter B and its cut devices, float while WL is high, so BL sets Q through the
+transmission gate with nothing to fight. In the read (doc/plots/read_access.png, from the
+read_access bench) nBL falls for a '0' while the cell's Q and QB move by less than 1 mV, and REF
+takes the same RWL edge as nBL from the replica row.
 
 ![write](doc/plots/write_time.png)
 ![read](doc/plots/read_access.png)
+
+## How the benches treat the controller
+
+A whole-macro run with the controller as transistors costs about 20 CPU-minutes, so the two pattern
+benches replay the controller's RTL instead. Icarus runs the RTL and the pattern sequencer at build
+time, and ngspice reads their outputs as XSPICE d_source files through kit buffers with real edges.
+That replay hides the controller's own timing, so ctrl_tran (FAST at the corner's vdd) and
+ctrl_tran_slow (SLOW at its vdd_slow) hold the controller on extracted kit cells to its ticks.
+Both change EN, WE and SPD inside the last tick and across a clock stop. read_access, read_slow,
+power and idle run the controller as transistors too, and the power bench counts the errors of its
+own reads, so one whole-macro run checks data with the controller as transistors. Every read in the
+pattern and power benches drives D with the complement of the expected word, so a write that fires
+in a read cycle fails the read.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is on the
 pending list, so the macro is not signed off. The other tools are ngspice 45, Icarus Verilog 13,
-Yosys, Magic, netgen, KLayout, Python 3 and pytest. pytest comes from Debian's python3-pytest,
-which .ci/run installs when it is missing.
+Yosys, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 and pytest. pytest comes from Debian's
+python3-pytest, which .ci/run installs when it is missing. The plots need Debian's
+python3-matplotlib, which CI does not use.
 
 ## Getting started
 
@@ -94,6 +115,8 @@ The whole of CI, with the sign-off at every corner, is `.ci/run`.
 | `make all` | netlists, Icarus images, controller synthesis and its transistor netlist |
 | `make test` | the project's own tests (pytest) |
 | `make signoff` | `signoff run` on the configuration |
+| `make sta` | OpenSTA on the synthesised controller at ss_n40C_1v40 and ff_n40C_1v95, clock propagated, 5 % derate; fails below 0.1 ns of setup slack or 0 of hold |
+| `make crossings` | each block's shortest bench at the crossings of process, temperature and supply, logs in build/crossings/ |
 | `make core`, `drc`, `lvs`, `pex` | stop: the drawn column is not built yet |
 | `make model`, `make flow` | stop: the timed model and the controller's flow are not built yet |
 
@@ -108,10 +131,14 @@ at which `last` falls is tick 0, and everything a user does is timed from it.
 
 | signal | rule |
 |---|---|
-| EN, WE, SPD | stable around the edge that ends the `last` tick; they act on that same edge |
+| EN, WE, SPD | sampled together at the rising edge at which `last` rises, one tick before tick 0, and stable from 1.5 ns before that edge to 0.3 ns after it; a change at any other time, inside the last tick too, acts on the cycle after the one that starts at the next tick 0 |
 | A, D | change only from the SAE-off tick to the edge at which `last` rises (FAST ticks 3 to 6, SLOW ticks 10 to 38) |
-| clock | may stop only while `last` is high |
-| VREF | VDD - 0.1 V from outside |
+| clock | may stop only while `last` is high; the cycle that starts when it restarts uses EN, WE and SPD as sampled before the stop |
+| VREF | VDD - 0.1 V from outside; the benches feed it through 500 ohm |
+
+For example, a FAST write to row 3 followed by a read of row 5 sets WE high before the edge at
+which `last` rises in the cycle before the write, and drops WE after that edge and at least 1.5 ns
+before the next one at which `last` rises.
 
 | event | FAST tick | SLOW tick |
 |---|---|---|
@@ -119,7 +146,7 @@ at which `last` falls is tick 0, and everything a user does is timed from it.
 | SAE on | 1 | 3 |
 | WLE or RWLE off | 2 | 8 |
 | SAE off, precharge on | 3 | 10 |
-| cycle end (`last` high) | 7 | 39 |
+| cycle end (`last` high), EN, WE and SPD sampled as it rises | 7 | 39 |
 
 ## Layout of the repository
 
