@@ -24,3 +24,37 @@ def macro(load_comment):
     ]
     lines += [f"CQ{i} q{i} 0 5f" for i in range(16)]
     return lines
+
+
+
+def read_check(reads, counter):
+    """Control lines that compare Q with the expected word x at each rise of chk and count misses."""
+    return [
+        "let k = 1",
+        f"while k <= {reads}",
+        "  meas tran tchk when v(chk)=half rise=$&k",
+        "  let ts = tchk + 1.25n",
+        "  let row = 0",
+        "  let weight = 1",
+        "  let i = 0",
+        "  while i < 4",
+        "    meas tran va find v(addr$&i) at=$&ts",
+        "    if va > half",
+        "      let row = row + weight",
+        "    end",
+        "    let weight = weight * 2",
+        "    let i = i + 1",
+        "  end",
+        "  let i = 0",
+        "  while i < 16",
+        "    meas tran vq find v(q$&i) at=$&ts",
+        "    meas tran vx find v(x$&i) at=$&ts",
+        "    if (vq > half) ne (vx > half)",
+        f"      let {counter} = {counter} + 1",
+        "      echo failing address $&row bit $&i in read $&k",
+        "    end",
+        "    let i = i + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]

@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-from deck_parts import bits, input_buffers, macro
+from deck_parts import bits, input_buffers, macro, read_check
 
 
 def common(title, stimulus, stop, saves, checked=False):
@@ -101,33 +101,9 @@ def power():
         "",
         "* every read, Q sampled in the middle of the read cycle's last tick",
         "let read_errors = 0",
-        "let k = 1",
-        f"while k <= {POWER_READS}",
-        "  meas tran tchk when v(chk)=half rise=$&k",
-        "  let ts = tchk + 1.25n",
-        "  let row = 0",
-        "  let weight = 1",
-        "  let i = 0",
-        "  while i < 4",
-        "    meas tran va find v(addr$&i) at=$&ts",
-        "    if va > half",
-        "      let row = row + weight",
-        "    end",
-        "    let weight = weight * 2",
-        "    let i = i + 1",
-        "  end",
-        "  let i = 0",
-        "  while i < 16",
-        "    meas tran vq find v(q$&i) at=$&ts",
-        "    meas tran vx find v(x$&i) at=$&ts",
-        "    if (vq > half) ne (vx > half)",
-        "      let read_errors = read_errors + 1",
-        "      echo failing address $&row bit $&i in read $&k",
-        "    end",
-        "    let i = i + 1",
-        "  end",
-        "  let k = k + 1",
-        "end",
+    ]
+    lines += read_check(POWER_READS, "read_errors")
+    lines += [
         "let reads = k - 1",
         "echo reads = $&reads",
         "echo read_errors = $&read_errors",

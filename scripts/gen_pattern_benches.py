@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-from deck_parts import bits, input_buffers, macro
+from deck_parts import bits, input_buffers, macro, read_check
 
 # reads in each run: the checkerboard read back, then the inverse, once per row
 READS = {"fast": 32, "slow": 8}
@@ -67,33 +67,9 @@ def deck(mode):
         "let errors = 0",
         "",
         "* sample Q in the middle of the last tick of each read cycle",
-        "let k = 1",
-        f"while k <= {READS[mode]}",
-        "  meas tran tchk when v(chk)=half rise=$&k",
-        "  let ts = tchk + 1.25n",
-        "  let row = 0",
-        "  let weight = 1",
-        "  let i = 0",
-        "  while i < 4",
-        "    meas tran va find v(addr$&i) at=$&ts",
-        "    if va > half",
-        "      let row = row + weight",
-        "    end",
-        "    let weight = weight * 2",
-        "    let i = i + 1",
-        "  end",
-        "  let i = 0",
-        "  while i < 16",
-        "    meas tran vq find v(q$&i) at=$&ts",
-        "    meas tran vx find v(x$&i) at=$&ts",
-        "    if (vq > half) ne (vx > half)",
-        "      let errors = errors + 1",
-        "      echo failing address $&row bit $&i in read $&k",
-        "    end",
-        "    let i = i + 1",
-        "  end",
-        "  let k = k + 1",
-        "end",
+    ]
+    lines += read_check(READS[mode], "errors")
+    lines += [
         "let reads = k - 1",
         "echo reads = $&reads",
         "echo errors = $&errors",
