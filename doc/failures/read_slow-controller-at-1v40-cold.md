@@ -25,3 +25,12 @@ A one-off copy of the deck, not kept in benches/, fed the controller and its inp
 
 None in the read path. read_slow is run again at ss_cold and sf_cold once the controller holds its
 SLOW ticks at 1.40 V.
+
+## With the repaired controller
+
+The repaired controller still misses setup at ss_n40C_1v40 (see the notes on its setup and its
+SLOW ticks). With it, read_slow at sf_cold again finds no complete read cycle, so read_margin_slow
+prints no figure there. At ss_cold it now reads, but SAE rises 5.0 ns after the tick-0 clock edge,
+where the fast and hot crossing at the same 1.40 V shows 8.2 ns, so its 122 mV is the margin of an
+early sense (`make crossings`, schematic). read_margin_slow stays in signoff/pending until the
+controller keeps its SLOW ticks at 1.40 V cold.
