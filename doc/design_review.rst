@@ -22,7 +22,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - blocks power_fast
      - About ten flip-flops on the free clock; SLOW's divide by five and the tick-0 samples behind a
        dlclkp clock gate.
-     - power bench, controller as extracted kit cells: POWER_FIGURES The controller has 15 flip-flops on the free clock, the most that the row allows at about 23 uW each.
+     - power bench, controller as extracted kit cells: 0.491 mW at tt, of which the controller takes 0.341 mW and the macro 0.149 mW, with 0 errors in its own reads (``signoff sim ... power --corner tt``). The controller has 15 flip-flops on the free clock, the most that the row allows at about 23 uW each.
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
@@ -202,7 +202,7 @@ revision at the corner named, unless the row says otherwise.
      - ``make sta`` propagates the clock through both gates. The one exception is a multicycle of
        two from the gated registers to the free ones, because every decode that reads them one tick
        after they change is masked there or gives the same value either way.
-     - ``make sta`` as in L7. The exception and its reason are in scripts/sta_ctrl.tcl.
+     - ``make sta`` as in L7. The exception and its reason are in scripts/sta_ctrl.tcl. OpenSTA does not check the masking argument itself, and no path-by-path proof of it is on record.
    * - L10
      - A Q_N rises 0.55 ns after Q at ss_n40C_1v40, so a gate fed by Q_N misses setup.
      - blocks ctrl_setup_slack
