@@ -75,7 +75,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - CI time
      - The pattern benches run the controller's RTL in Icarus through d_cosim; power, idle and
        read_access keep it as transistors.
-     - doc/cpu_time.md: the FAST pattern run takes 12 CPU-minutes at tt, 2.4 times the plan's 5; its 1,120 clock edges are breakpoints. The CI run's report gives the time of every bench.
+     - doc/cpu_time.md: the clean-clone CI run took 52 minutes, over the 30-minute aim, and a FAST pattern run takes about 13 CPU-minutes a corner, 2.6 times the plan's 5, because its 1,120 clock edges are breakpoints.
    * - 10
      - The kit's standard-cell SPICE has no junction areas, so the controller reads low in power.
      - risks power_fast
@@ -88,7 +88,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - First fixed with raw EN and WE at the output gates. That broke the one-gate rule and let a
        change inside the last tick act at once (L8), so EN, WE and SPD are now sampled one tick
        earlier, at the edge at which ``last`` rises.
-     - read_access times access from the tick-0 clock edge at the controller's pin: READ_ACCESS_RANGE (``signoff sim ... read_access --corner C``, schematic).
+     - read_access times access from the tick-0 clock edge at the controller's pin: 3.53 ns at tt, 4.17 ns at ss_cold, 3.28 ns at ff_hot, 3.92 ns at sf_cold and 3.83 ns at fs_hot (clean-clone CI run, schematic).
    * - R2
      - Both predecoders wired to A[1:0] leave four working words, and a pattern that writes every
        row and then reads every row still passes, because a checkerboard word depends on A0 alone.
@@ -128,8 +128,8 @@ revision at the corner named, unless the row says otherwise.
      - blocks SLOW at 1.40 V cold
      - No set flip-flop and no inverter in the Johnson loop (Q_N to D), the block gate opens in
        phase 6, and ctrl_tran_slow runs SLOW at {vdd_slow}.
-     - Open. ctrl_tran_slow prints 0 tick errors at tt, ff_hot and fs_hot and 12 and 7 at ss_cold
-       and sf_cold, where ``rwle`` and ``wle`` fall a tick late, ``sae`` rises a tick late and
+     - Open. ctrl_tran_slow prints 0 tick errors at tt, ff_hot and fs_hot and counts 12 and 7 at
+       ss_cold and sf_cold (clean-clone CI run), where ``rwle`` and ``wle`` fall a tick late, ``sae`` rises a tick late and
        ``pch_b`` stays high. Row ctrl_ticks_slow is pending. At vdd_slow = 1.30 V the controller
        runs no SLOW cycle at ss_cold and sf_cold and keeps its ticks at the other three corners.
    * - L2
@@ -142,9 +142,11 @@ revision at the corner named, unless the row says otherwise.
        read stack on it beside 15 off ports. Own rows read_margin and read_margin_slow, at least
        75 mV at every corner.
      - read_access prints ``read_margin_mv`` at the instant SAE crosses 10 % of VDD, after a read
-       of another row: READ_MARGIN_FAST. VREF moves by at most VREF_BUMP as PCH_B rises.
-       read_slow prints READ_MARGIN_SLOW. At ss_cold and sf_cold read_slow gets no SLOW cycle from
-       the transistor controller (L1), so read_margin_slow is pending there.
+       of another row: 104.7 mV at tt, 110.3 at ss_cold, 113.0 at ff_hot, 104.8 at sf_cold and
+       107.9 at fs_hot. VREF moves by 1.3 to 4.1 mV as PCH_B rises. read_slow prints 108.9 mV at
+       tt, 106.1 at ff_hot and 106.1 at fs_hot (clean-clone CI run, schematic). At sf_cold it gets
+       no complete read from the transistor controller (L1), and at ss_cold SAE rises early, so
+       read_margin_slow is pending there.
    * - L3
      - The pattern sequencer drove D with the expected word in reads, so a write in a read cycle
        rewrote the word it was about to check.

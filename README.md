@@ -56,9 +56,42 @@ cells extracted from their layout. No layout of the macro is drawn yet. The figu
 clean-clone CI run of this revision (`signoff run signoff/trovane.toml`), whose report is
 build/signoff/trovane/report.json with its table spec/table.md.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| read_access (ns) | at most 6 | 3.53 | 4.17 | 3.28 | 3.92 | 3.83 |
+| read_margin, FAST (mV, own row) | at least 75 | 104.7 | 110.3 | 113.0 | 104.8 | 107.9 |
+| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 108.9 | 122.2, early sense | 106.1 | no figure | 106.1 |
+| write_time (ns) | at most 1.5 | 0.237 | 0.339 | 0.192 | 0.317 | 0.291 |
+| hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
+| sa_offset, sigma (mV) | at most 15 | 8.0 | 7.3 | 8.7 | 7.3 | 8.1 |
+| idle_current (uA) | at most 15 | | | 2.30 | | |
+| power_fast (mW) | at most 0.5 | 0.491 | | | | |
+| ctrl_ticks, FAST at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 12, no figure | 0 | 7, no figure | 0 |
 
-RESULTS_NOTES
+ctrl_reset prints 0 unknown outputs, and the planted nWL-polarity fault fails write_time as it
+should.
+
+The '0' margin (REF minus nBL when SAE fires) is 1487 to 1830 mV in FAST, and the 16 samplers
+move VREF by 1.3 to 4.1 mV as PCH_B rises. The stretch row read_access_4ns is met at every corner
+but ss_cold, where read access is 4.17 ns.
+pattern_slow_1v30 is met at every corner on the macro with the controller's RTL. The transistor
+controller itself runs no SLOW cycle at 1.30 V at ss_cold and sf_cold, which no sky130_fd_sc_hd
+flip-flop can do at 400 MHz there.
+
+Two rows are unmet and stand in signoff/pending. The transistor controller loses its SLOW ticks at
+1.40 V at ss_cold and sf_cold (ctrl_ticks_slow): its log counts 12 and 7 edges off, and the row has
+no figure there because the second PCH_B edge never comes. OpenSTA (`make sta`) shows why: at
+ss_n40C_1v40 the setup slack is -1.18 ns, because rwle, wle, pch_b and sae still sit behind two or
+three gates. Because of it, read_slow gets no complete read at sf_cold, and at ss_cold its SAE
+rises 5.0 ns after the tick-0 edge instead of after 7.5 ns, so read_margin_slow has no valid
+figure at the two cold corners. The timed model, the controller's bench and flow and the drawn
+column are not built yet, and their rows stand in signoff/pending as well.
+
+The crossings of the lowest supply of each mode with slow-cold and fast-hot process are in
+doc/crossings.md.
 
 The two plots show the cell at work on the schematic at tt, from `signoff sim` runs of this
 revision. In the write (doc/plots/write_time.png, from the write_time bench) the nodes NB and PB,
