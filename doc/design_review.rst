@@ -55,7 +55,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - stretch row
      - None. The row is expected unmet at ss_cold and sf_cold, and since the pattern benches run the
        controller's RTL it judges the macro alone at 1.30 V.
-     - pattern_slow_1v30, printed at every corner: pattern_slow_1v30 met at tt and ss_cold on the macro with the controller's RTL (``signoff sim ... pattern_slow --corner ss_cold``).
+     - pattern_slow_1v30 is met at every corner on the macro with the controller's RTL (clean-clone CI run). ctrl_tran_slow at vdd_slow = 1.30 V keeps its ticks at tt, ff_hot and fs_hot and runs no SLOW cycle at ss_cold and sf_cold, as expected.
    * - 7
      - A row driver with an active-high PCH port, wired to PCH_B, would block every RWL and read
        every '0' as 1.
