@@ -11,6 +11,11 @@
 // the word it expects, and chk marks the last tick of each read cycle, when the bench
 // samples Q against exp and addr.
 
+// The SLOW read runs the READ_ACCESS sequence, with A and D moved on SLOW tick 10
+`ifdef READ_SLOW
+`define READ_ACCESS
+`endif
+
 module trovane_drive_tb (
     input logic clk_in,
     input logic last,
@@ -58,14 +63,7 @@ module trovane_drive_tb (
 
   initial begin
     nops = 0;
-`ifdef READ_SLOW
-    // the READ_ACCESS sequence in SLOW, A and D moved on SLOW tick 10
-    add(1, 0, 4'b0001, 16'h0000, 0);
-    add(1, 0, 4'b0010, 16'h0000, 1);
-    add(1, 1, 4'b0001, 16'hFFFF, 0);
-    add(1, 1, 4'b0010, 16'h0000, 0);
-    add(1, 0, 4'b0010, 16'h0000, 1);
-`elsif READ_ACCESS
+`ifdef READ_ACCESS
     // one column: a[0] selects row 0 and a[1] the other 15 rows (both active low).
     // Row 0 starts at 1 and the others at 0. Reading the others sets Q to 0 before
     // the '1' read, which leaves Q at 1 before the '0' read.
