@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Draw Trovane's column on sky130A in klayout.db and write build/gds/*.gds."""
+
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+# Layers (GDS layer, datatype)
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+# Column pitch and the vertical met2 tracks that every leaf cell carries full height
+PITCH = 4.6
+RAIL = 0.48
+TRACK = {"VSS": (0.30, 0.30), "BL": (1.25, 0.20), "nBL": (2.30, 0.20),
+         "REF": (3.35, 0.20), "VDD": (4.30, 0.30)}
+
+# Rules used below (um)
+CONTACT = 0.17
+GATE_TO_CONTACT = 0.055
+DIFF_ENCLOSURE = 0.06
+POLY_END = 0.13
+IMPLANT_ENCLOSURE = 0.125
+NWELL_ENCLOSURE = 0.18
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    """One cell being drawn, in um."""
+
+    def __init__(self, layout, name, height):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.height = height
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYER[layer])
+        self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                              um(max(x1, x2)), um(max(y1, y2))))
+
+    def label(self, layer, text, x, y):
+        for table in (LABEL, PIN):
+            index = self.layout.layer(*table[layer])
+            self.cell.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        """Metal with its pin shape and label."""
+        self.box(layer, x1, y1, x2, y2)
+        index = self.layout.layer(*PIN[layer])
+        self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                              um(max(x1, x2)), um(max(y1, y2))))
+        index = self.layout.layer(*LABEL[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(um((x1 + x2) / 2),
+                                                               um((y1 + y2) / 2))))
+
+    # Contacts
+
+    def licon(self, x, y):
+        """A diffusion or tap contact centred at (x, y) with its li1 cover."""
+        half = CONTACT / 2
+        self.box("licon", x - half, y - half, x + half, y + half)
+
+    def mcon(self, x, y):
+        half = CONTACT / 2
+        self.box("mcon", x - half, y - half, x + half, y + half)
+        self.box("li", x - half, y - half, x + half, y + half)
+        # met1 around mcon: 0.03 all round, 0.06 on two opposite sides
+        self.box("met1", x - half - 0.06, y - half - 0.03, x + half + 0.06, y + half + 0.03)
+
+    def via1(self, x, y):
+        half = 0.075
+        self.box("via", x - half, y - half, x + half, y + half)
+        self.box("met1", x - half - 0.085, y - half - 0.055, x + half + 0.085, y + half + 0.055)
+        self.box("met2", x - half - 0.055, y - half - 0.085, x + half + 0.055, y + half + 0.085)
+
+    def via2(self, x, y):
+        half = 0.1
+        self.box("via2", x - half, y - half, x + half, y + half)
+        self.box("met2", x - half - 0.04, y - half - 0.085, x + half + 0.04, y + half + 0.085)
+        self.box("met3", x - half - 0.065, y - half - 0.065, x + half + 0.065, y + half + 0.065)
+
+    def poly_contact(self, x, y):
+        """Poly pad with licon, npc and li1, centred at (x, y); the pad is 0.33 wide, 0.27 high."""
+        half = CONTACT / 2
+        self.box("poly", x - half - 0.08, y - half - 0.05, x + half + 0.08, y + half + 0.05)
+        self.box("licon", x - half, y - half, x + half, y + half)
+        self.box("npc", x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+        self.box("li", x - half, y - half - 0.08, x + half, y + half + 0.08)
+
+    # Devices
+
+    def strip(self, kind, x0, y0, width, gates, contacts=None):
+        """A row of transistors on one horizontal diffusion strip.
+
+        gates lists the gate lengths from left to right. contacts lists, for each of the
+        len(gates) + 1 diffusion regions, whether it gets a column of contacts; an uncontacted
+        region between two gates is the shared node of a series stack. Returns the x centres of
+        the regions and of the gates. The strip's bottom edge is y0.
+        """
+        regions = len(gates) + 1
+        if contacts is None:
+            contacts = [True] * regions
+        x = x0
+        region_x, gate_x = [], []
+        for index in range(regions):
+            if contacts[index]:
+                end = index in (0, regions - 1)
+                inner = GATE_TO_CONTACT if index > 0 else 0.04
+                outer = GATE_TO_CONTACT if index < regions - 1 else 0.04
+                region_x.append(x + inner + CONTACT / 2)
+                x += inner + CONTACT + outer
+                del end
+            else:
+                region_x.append(x + 0.105)
+                x += 0.21
+            if index < regions - 1:
+                length = gates[index]
+                gate_x.append(x + length / 2)
+                x += length
+        x1 = x
+        self.box("diff", x0, y0, x1, y0 + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, y0 + width + IMPLANT_ENCLOSURE)
+
+        # contact columns, one licon every 0.34 um along the width
+        for index, cx in enumerate(region_x):
+            if not contacts[index]:
+                continue
+            count = max(1, int((width - 2 * DIFF_ENCLOSURE + 0.17) // 0.34))
+            span = (count - 1) * 0.34
+            for row in range(count):
+                self.licon(cx, y0 + width / 2 - span / 2 + row * 0.34)
+            self.box("li", cx - CONTACT / 2, y0 + width / 2 - span / 2 - CONTACT / 2 - 0.08,
+                     cx + CONTACT / 2, y0 + width / 2 + span / 2 + CONTACT / 2 + 0.08)
+
+        for gx, length in zip(gate_x, gates):
+            self.box("poly", gx - length / 2, y0 - POLY_END, gx + length / 2, y0 + width + POLY_END)
+        return region_x, gate_x, x1
+
+    def tap(self, kind, x0, y0, x1, y1):
+        """Substrate (p) or well (n) tap with licons and li1 along its length."""
+        self.box("tap", x0, y0, x1, y1)
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.box(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, y1 + IMPLANT_ENCLOSURE)
+        y = (y0 + y1) / 2
+        count = max(1, int((x1 - x0 - 0.24 + 0.17) // 0.34))
+        span = (count - 1) * 0.34
+        for index in range(count):
+            self.licon((x0 + x1) / 2 - span / 2 + index * 0.34, y)
+        self.box("li", (x0 + x1) / 2 - span / 2 - 0.165, y - 0.085,
+                 (x0 + x1) / 2 + span / 2 + 0.165, y + 0.085)
+        for index in range(0, count, 3):
+            self.mcon((x0 + x1) / 2 - span / 2 + index * 0.34, y)
+
+    # Frame shared by every leaf cell
+
+    def frame(self, tracks, well_bottom):
+        """Rails, taps, the n-well from well_bottom up, and the met2 tracks the cell carries.
+
+        VSS runs on the lower edge and VDD on the upper, each over its tap, so a cell and its
+        mirror image share a rail, a tap and the well where they abut.
+        """
+        self.tap("p", 0.2, -0.205, PITCH - 0.2, 0.205)
+        self.tap("n", 0.2, self.height - 0.205, PITCH - 0.2, self.height + 0.205)
+        self.box("nwell", 0, well_bottom, PITCH, self.height + 0.205 + NWELL_ENCLOSURE)
+        self.box("met1", 0, -RAIL / 2, PITCH, RAIL / 2)
+        self.box("met1", 0, self.height - RAIL / 2, PITCH, self.height + RAIL / 2)
+        for name in tracks:
+            x, width = TRACK[name]
+            self.box("met2", x - width / 2, 0, x + width / 2, self.height)
+        for name, y in (("VSS", 0), ("VDD", self.height)):
+            x, width = TRACK[name]
+            self.via1(x, y)
+            self.pin("met1", name, 0, y - RAIL / 2, PITCH, y + RAIL / 2)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    cells = {}
+    for name, draw in DRAWERS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cells[name] = draw(layout)
+        layout.write(str(out / f"{name}.gds"))
+    print(f"wrote {len(cells)} cells to {out}")
+
+
+def draw_write_driver(layout):
+    """Two inverters, D to DB to BL; the BL stage's drains sit on the BL track."""
+    d = Drawing(layout, "trovane_write_driver", 4.8)
+    d.frame(TRACK, 2.12)
+
+    # BL stage, drains on the BL track
+    x0 = TRACK["BL"][0] - 0.125
+    n_regions, n_gates, _ = d.strip("n", x0, 0.5, 1.0, [0.15])
+    p_regions, p_gates, _ = d.strip("p", x0, 2.3, 2.0, [0.18])
+    # DB gate strap from the nmos to the pmos gate, and out to its contact
+    d.box("poly", n_gates[0] - 0.075, 1.6, p_gates[0] + 0.09, 2.3)
+    d.box("poly", n_gates[0] - 0.075, 1.825, 2.0, 1.975)
+    d.poly_contact(2.1, 1.9)
+    d.box("li", n_regions[0] - 0.085, 0.42, n_regions[0] + 0.085, 4.38)
+    d.mcon(n_regions[0], 1.9)
+    d.via1(n_regions[0], 1.9)
+    d.box("li", n_regions[1] - 0.085, 0, n_regions[1] + 0.085, 1.58)
+    d.box("li", p_regions[1] - 0.085, 2.22, p_regions[1] + 0.085, d.height)
+
+    # input stage
+    n_regions, n_gates, _ = d.strip("n", 2.6, 0.5, 0.42, [0.15])
+    p_regions, p_gates, _ = d.strip("p", 2.6, 2.3, 0.84, [0.18])
+    d.box("poly", n_gates[0] - 0.075, 1.02, p_gates[0] + 0.09, 2.3)
+    d.box("poly", n_gates[0] - 0.075, 1.825, 3.4, 1.975)
+    d.poly_contact(3.45, 1.9)
+    d.box("li", n_regions[0] - 0.085, 0.42, n_regions[0] + 0.085, 3.22)
+    d.box("li", 2.1, 1.815, n_regions[0], 1.985)
+    d.box("li", n_regions[1] - 0.085, 0, n_regions[1] + 0.085, 1.0)
+    d.box("li", p_regions[1] - 0.085, 2.22, p_regions[1] + 0.085, d.height)
+    d.mcon(3.45, 1.9)
+    d.pin("met1", "D", 3.2, 1.75, 3.75, 2.05)
+
+    d.pin("met2", "BL", TRACK["BL"][0] - 0.1, 3.0, TRACK["BL"][0] + 0.1, 3.6)
+    return d.cell
+
+
+DRAWERS = {"trovane_write_driver": draw_write_driver}
+
+if __name__ == "__main__":
+    main()
