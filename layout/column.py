@@ -64,6 +64,12 @@ class Drawing:
         self.cell.shapes(index).insert(db.Text(text, db.Trans(um((x1 + x2) / 2),
                                                                um((y1 + y2) / 2))))
 
+    def label_pin(self, layer, text, x, y):
+        """A label and a small pin shape on metal drawn by a subcell."""
+        self.label(layer, text, x, y)
+        index = self.layout.layer(*PIN[layer])
+        self.cell.shapes(index).insert(db.Box(um(x - 0.07), um(y - 0.07), um(x + 0.07), um(y + 0.07)))
+
     # Contacts
 
     def licon(self, x, y):
@@ -194,14 +200,17 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    cells = {}
     for name, draw in DRAWERS.items():
         layout = db.Layout()
         layout.dbu = 0.001
-        cells[name] = draw(layout)
+        draw(layout)
         layout.write(str(out / f"{name}.gds"))
-    print(f"wrote {len(cells)} cells to {out}")
 
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_core(layout)
+    layout.write(str(out / "trovane_core.gds"))
+    print(f"wrote {len(DRAWERS) + 1} cells to {out}")
 
 def draw_write_driver(layout):
     """Two inverters, D to DB to BL; the BL stage's drains sit on the BL track."""
@@ -236,10 +245,119 @@ def draw_write_driver(layout):
     d.pin("met1", "D", 3.2, 1.75, 3.75, 2.05)
 
     d.pin("met2", "BL", TRACK["BL"][0] - 0.1, 3.0, TRACK["BL"][0] + 0.1, 3.6)
-    return d.cell
+    return d
 
 
-DRAWERS = {"trovane_write_driver": draw_write_driver}
+def draw_precharge(layout):
+    """nBL precharge and the REF sampler as a matched pair, over this column's VREF decoupling."""
+    d = Drawing(layout, "trovane_precharge", 16.1)
+    d.frame(TRACK, 14.1)
+
+    # VREF decoupling, both 4 x 4 devices as three parallel fingers of W = 2.665 (8 um in all,
+    # 0.06 % short), L = 4 across the cell, with their gates joined by a poly spine on the right
+    left, right = 0.4, 3.065
+    y = 0.5
+    rows = []
+    for finger in range(3):
+        rows.append(y + (0.04 if finger == 0 else 0.055) + 0.085)
+        y += 0.265 if finger == 0 else 0.28
+        d.box("poly", left - 0.13, y, right + 0.35, y + 4.0)
+        y += 4.0
+    rows.append(y + 0.055 + 0.085)
+    y += 0.265
+    d.box("diff", left, 0.5, right, y)
+    d.box("nsdm", left - IMPLANT_ENCLOSURE, 0.5 - IMPLANT_ENCLOSURE,
+          right + IMPLANT_ENCLOSURE, y + IMPLANT_ENCLOSURE)
+    d.box("poly", right + 0.1, 0.765, right + 0.35, y - 0.265)
+    for row_y in rows:
+        for index in range(7):
+            d.licon(left + 0.205 + index * 0.375, row_y)
+        d.box("li", left + 0.04, row_y - 0.085, right - 0.04, row_y + 0.085)
+    # source and drain rows to VSS through a spine on the left
+    d.box("li", 0.265, 0, 0.435, rows[-1] + 0.085)
+    for row_y in rows:
+        d.box("li", 0.265, row_y - 0.085, left + 0.2, row_y + 0.085)
+    d.poly_contact(3.45, 13.0)
+    d.mcon(3.45, 13.0)
+
+    # matched PMOS, drains on the nBL and REF tracks, both gates on one poly bar
+    x_pre = TRACK["nBL"][0] - 0.125
+    x_ref = TRACK["REF"][0] - 0.125
+    pre_regions, pre_gates, _ = d.strip("p", x_pre, 14.6, 1.0, [0.18])
+    ref_regions, ref_gates, _ = d.strip("p", x_ref, 14.6, 1.0, [0.18])
+    d.box("psdm", x_pre, 14.6 - IMPLANT_ENCLOSURE, x_ref, 15.6 + IMPLANT_ENCLOSURE)
+    d.box("poly", pre_gates[0] - 0.09, 14.1, ref_gates[0] + 0.09, 14.47)
+    d.box("poly", 1.6, 14.1, pre_gates[0], 14.25)
+    d.poly_contact(1.45, 14.175)
+    d.mcon(1.45, 14.175)
+    d.pin("met1", "PCH_B", 0, 13.96, PITCH, 14.39)
+    d.pin("met1", "VREF", 0, 12.85, PITCH, 13.15)
+
+    # drains up to their tracks, sources to VDD and VREF
+    for regions, track in ((pre_regions, "nBL"), (ref_regions, "REF")):
+        d.mcon(regions[0], 15.1)
+        d.via1(regions[0], 15.1)
+    d.box("li", pre_regions[1] - 0.085, 14.52, pre_regions[1] + 0.085, d.height)
+    d.box("li", ref_regions[1] - 0.085, 13.0, ref_regions[1] + 0.085, 15.68)
+    d.mcon(ref_regions[1], 13.0)
+    d.pin("met2", "nBL", TRACK["nBL"][0] - 0.1, 10.0, TRACK["nBL"][0] + 0.1, 10.6)
+    d.pin("met2", "REF", TRACK["REF"][0] - 0.1, 10.0, TRACK["REF"][0] + 0.1, 10.6)
+    return d
+
+
+
+# Column, bottom to top, and the names its leaf ports take at the top. A port left out is
+# labelled by another block or is internal (the bitcell's Q and QB).
+STACK = [
+    ("trovane_sense_amp", {"SAE": "SAE", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}),
+    ("trovane_write_driver", {"D": "D", "BL": "BL"}),
+    ("trovane_ref_dummy", {"REF": "REF", "RWLR": "RWLR", "PCH_B": "PCH_B"}),
+    ("trovane_precharge", {"nBL": "nBL", "VREF": "VREF"}),
+] + [("trovane_bitcell", {"WL": f"WL{row}", "nWL": f"nWL{row}", "RWL": f"RWL{row}"})
+     for row in range(4)]
+
+
+def draw_core(layout):
+    """The drawn column: sense amplifier, write driver, REF dummy, precharge and four cells.
+
+    Cells abut with every other one mirrored, so neighbours share their VDD or VSS rail.
+    """
+    leaves = {}
+    for name, _ in STACK:
+        if name not in leaves:
+            leaves[name] = DRAWERS[name](layout)
+    top = Drawing(layout, "trovane_core", 0)
+
+    y = 0.0
+    pch_b = []
+    for index, (name, ports) in enumerate(STACK):
+        leaf = leaves[name].cell
+        height = leaves[name].height
+        if index % 2 == 0:
+            trans = db.DTrans(0, False, 0, y)
+        else:
+            trans = db.DTrans(db.DTrans.M0, 0, y + height)
+        top.cell.insert(db.DCellInstArray(leaf.cell_index(), trans))
+        for layer_name, (layer, datatype) in LABEL.items():
+            for shape in leaf.shapes(layout.layer(layer, datatype)).each():
+                if not shape.is_text():
+                    continue
+                text = shape.dtext.transformed(trans)
+                if shape.text_string == "PCH_B":
+                    pch_b.append(text.y)
+                if shape.text_string in ports:
+                    top.label_pin(layer_name, ports[shape.text_string], text.x, text.y)
+        y += height
+    top.height = y
+
+    # PCH_B of the REF dummy and of the precharge, joined on met2 between the VSS and BL tracks
+    x = 0.75
+    top.box("met2", x - 0.1, min(pch_b) - 0.115, x + 0.1, max(pch_b) + 0.115)
+    for y_pin in pch_b:
+        top.via1(x, y_pin)
+    return top
+
+DRAWERS = {"trovane_write_driver": draw_write_driver, "trovane_precharge": draw_precharge}
 
 if __name__ == "__main__":
     main()
