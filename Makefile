@@ -19,9 +19,9 @@ STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
     build/stim/drive_read_slow.txt
 KIT_BUFFER := build/extracted/sky130_fd_sc_hd__buf_2.spice
 
-.PHONY: all netlists stimulus test signoff pattern mc crossings core drc lvs pex model flow clean
+.PHONY: all netlists stimulus test signoff pattern mc crossings core core-inputs drc lvs pex model flow clean
 
-all: netlists stimulus $(KIT_BUFFER) ctrl-spice
+all: netlists stimulus $(KIT_BUFFER) ctrl-spice core
 
 include rtl/ctrl.mk
 
@@ -69,8 +69,35 @@ mc: all
 crossings: all
 	@$(PYTHON) scripts/run_crossings.py --config $(CONFIG)
 
-core drc lvs pex:
-	@echo "make $@: the drawn column is not built yet (klayout.db layout, Magic and netgen decks are missing)" >&2; exit 2
+# Drawn column: layout/column.py writes every leaf cell and the column, trovane_core, to build/gds.
+# signoff runs Magic's and the kit's KLayout DRC, Magic extraction and netgen LVS on them.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CONFIG := signoff/core.toml
+CORE_GDS := build/gds/trovane_core.gds
+
+core: $(CORE_GDS)
+
+$(CORE_GDS): layout/column.py
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
+	    echo "make core: $(KLAYOUT_PYTHON) has no klayout module (set PYTHON_EXE or KLAYOUT_PYTHON)" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/column.py --out build/gds
+
+core-inputs:
+	@test -f $(CORE_GDS) || { echo "make $(MAKECMDGOALS): $(CORE_GDS) is missing, run make core first" >&2; exit 1; }
+	@for cell in netlist/trovane_core.spice $(CORE_CONFIG); do \
+	    test -f $$cell || { echo "make $(MAKECMDGOALS): $$cell is missing" >&2; exit 1; }; done
+
+drc: core-inputs
+	$(SIGNOFF) run $(CORE_CONFIG) --only drc
+
+lvs: core-inputs
+	$(SIGNOFF) run $(CORE_CONFIG) --only lvs
+
+# extraction of every drawn cell, then the column's own read and read_access at CORNER
+pex: core-inputs all
+	$(SIGNOFF) run $(CORE_CONFIG) --only pex
+	$(SIGNOFF) sim $(CORE_CONFIG) core_read --corner $(CORNER) --out build/pex/core_read_$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) read_access --corner $(CORNER) --out build/pex/read_access_$(CORNER)
 
 model:
 	@echo "make model: the timed SystemVerilog model is not built yet" >&2; exit 2

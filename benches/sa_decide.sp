@@ -13,22 +13,22 @@ Vnwl nwl_drive 0 {vdd}
 Rnwl nwl_drive nwl 1k
 Vrwl rwl_drive 0 0
 Rrwl rwl_drive rwl 1k
-Xcell0 bl inp wl nwl rwl q0 qb0 VDD 0 trovane_bitcell
-Xcell1 bl inp wl nwl rwl q1 qb1 VDD 0 trovane_bitcell
-Xcell2 bl inp wl nwl rwl q2 qb2 VDD 0 trovane_bitcell
-Xcell3 bl inp wl nwl rwl q3 qb3 VDD 0 trovane_bitcell
-Xcell4 bl inp wl nwl rwl q4 qb4 VDD 0 trovane_bitcell
-Xcell5 bl inp wl nwl rwl q5 qb5 VDD 0 trovane_bitcell
-Xcell6 bl inp wl nwl rwl q6 qb6 VDD 0 trovane_bitcell
-Xcell7 bl inp wl nwl rwl q7 qb7 VDD 0 trovane_bitcell
-Xcell8 bl inp wl nwl rwl q8 qb8 VDD 0 trovane_bitcell
-Xcell9 bl inp wl nwl rwl q9 qb9 VDD 0 trovane_bitcell
-Xcell10 bl inp wl nwl rwl q10 qb10 VDD 0 trovane_bitcell
-Xcell11 bl inp wl nwl rwl q11 qb11 VDD 0 trovane_bitcell
-Xcell12 bl inp wl nwl rwl q12 qb12 VDD 0 trovane_bitcell
-Xcell13 bl inp wl nwl rwl q13 qb13 VDD 0 trovane_bitcell
-Xcell14 bl inp wl nwl rwl q14 qb14 VDD 0 trovane_bitcell
-Xcell15 bl inp wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
+Xcell0 bl inp inn wl nwl rwl q0 qb0 VDD 0 trovane_bitcell
+Xcell1 bl inp inn wl nwl rwl q1 qb1 VDD 0 trovane_bitcell
+Xcell2 bl inp inn wl nwl rwl q2 qb2 VDD 0 trovane_bitcell
+Xcell3 bl inp inn wl nwl rwl q3 qb3 VDD 0 trovane_bitcell
+Xcell4 bl inp inn wl nwl rwl q4 qb4 VDD 0 trovane_bitcell
+Xcell5 bl inp inn wl nwl rwl q5 qb5 VDD 0 trovane_bitcell
+Xcell6 bl inp inn wl nwl rwl q6 qb6 VDD 0 trovane_bitcell
+Xcell7 bl inp inn wl nwl rwl q7 qb7 VDD 0 trovane_bitcell
+Xcell8 bl inp inn wl nwl rwl q8 qb8 VDD 0 trovane_bitcell
+Xcell9 bl inp inn wl nwl rwl q9 qb9 VDD 0 trovane_bitcell
+Xcell10 bl inp inn wl nwl rwl q10 qb10 VDD 0 trovane_bitcell
+Xcell11 bl inp inn wl nwl rwl q11 qb11 VDD 0 trovane_bitcell
+Xcell12 bl inp inn wl nwl rwl q12 qb12 VDD 0 trovane_bitcell
+Xcell13 bl inp inn wl nwl rwl q13 qb13 VDD 0 trovane_bitcell
+Xcell14 bl inp inn wl nwl rwl q14 qb14 VDD 0 trovane_bitcell
+Xcell15 bl inp inn wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 .ic v(q0)=0 v(qb0)={vdd}
 .ic v(q1)={vdd} v(qb1)=0
 .ic v(q2)=0 v(qb2)={vdd}
@@ -46,17 +46,15 @@ Xcell15 bl inp wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 .ic v(q14)=0 v(qb14)={vdd}
 .ic v(q15)={vdd} v(qb15)=0
 
-* precharge held off, reference dummy with the replica RWL low, wire
+* precharge held off, reference dummy with the replica RWL low
 Vpch pch_drive 0 {vdd}
 Rpch pch_drive pch_b 500
 Vvref vref_drive 0 {vdd - 0.1}
 Rvref vref_drive vref 500
-Xpch inp inn vref pch_b VDD 0 trovane_precharge
+Xpch inp inn bl vref pch_b VDD 0 trovane_precharge
 Vrwlr rwlr_drive 0 0
 Rrwlr rwlr_drive rwlr 1k
-Xdummy inn rwlr pch_b VDD 0 trovane_ref_dummy
-Cwire_inp inp 0 6.1f
-Cwire_inn inn 0 6.1f
+Xdummy inn bl inp rwlr pch_b VDD 0 trovane_ref_dummy
 
 * inputs, nBL steps from VDD to VDD - 0.2 V while SAE is low
 Vinp inp_drive 0 pwl(0 {vdd} 8.5n {vdd} 8.7n {vdd - 0.2})

@@ -15,22 +15,22 @@ Vnwl nwl_drive 0 {vdd}
 Rnwl nwl_drive nwl 1k
 Vrwl rwl_drive 0 0
 Rrwl rwl_drive rwl 1k
-Xcell0 bl nbl wl nwl rwl q0 qb0 VDD 0 trovane_bitcell
-Xcell1 bl nbl wl nwl rwl q1 qb1 VDD 0 trovane_bitcell
-Xcell2 bl nbl wl nwl rwl q2 qb2 VDD 0 trovane_bitcell
-Xcell3 bl nbl wl nwl rwl q3 qb3 VDD 0 trovane_bitcell
-Xcell4 bl nbl wl nwl rwl q4 qb4 VDD 0 trovane_bitcell
-Xcell5 bl nbl wl nwl rwl q5 qb5 VDD 0 trovane_bitcell
-Xcell6 bl nbl wl nwl rwl q6 qb6 VDD 0 trovane_bitcell
-Xcell7 bl nbl wl nwl rwl q7 qb7 VDD 0 trovane_bitcell
-Xcell8 bl nbl wl nwl rwl q8 qb8 VDD 0 trovane_bitcell
-Xcell9 bl nbl wl nwl rwl q9 qb9 VDD 0 trovane_bitcell
-Xcell10 bl nbl wl nwl rwl q10 qb10 VDD 0 trovane_bitcell
-Xcell11 bl nbl wl nwl rwl q11 qb11 VDD 0 trovane_bitcell
-Xcell12 bl nbl wl nwl rwl q12 qb12 VDD 0 trovane_bitcell
-Xcell13 bl nbl wl nwl rwl q13 qb13 VDD 0 trovane_bitcell
-Xcell14 bl nbl wl nwl rwl q14 qb14 VDD 0 trovane_bitcell
-Xcell15 bl nbl wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
+Xcell0 bl nbl ref wl nwl rwl q0 qb0 VDD 0 trovane_bitcell
+Xcell1 bl nbl ref wl nwl rwl q1 qb1 VDD 0 trovane_bitcell
+Xcell2 bl nbl ref wl nwl rwl q2 qb2 VDD 0 trovane_bitcell
+Xcell3 bl nbl ref wl nwl rwl q3 qb3 VDD 0 trovane_bitcell
+Xcell4 bl nbl ref wl nwl rwl q4 qb4 VDD 0 trovane_bitcell
+Xcell5 bl nbl ref wl nwl rwl q5 qb5 VDD 0 trovane_bitcell
+Xcell6 bl nbl ref wl nwl rwl q6 qb6 VDD 0 trovane_bitcell
+Xcell7 bl nbl ref wl nwl rwl q7 qb7 VDD 0 trovane_bitcell
+Xcell8 bl nbl ref wl nwl rwl q8 qb8 VDD 0 trovane_bitcell
+Xcell9 bl nbl ref wl nwl rwl q9 qb9 VDD 0 trovane_bitcell
+Xcell10 bl nbl ref wl nwl rwl q10 qb10 VDD 0 trovane_bitcell
+Xcell11 bl nbl ref wl nwl rwl q11 qb11 VDD 0 trovane_bitcell
+Xcell12 bl nbl ref wl nwl rwl q12 qb12 VDD 0 trovane_bitcell
+Xcell13 bl nbl ref wl nwl rwl q13 qb13 VDD 0 trovane_bitcell
+Xcell14 bl nbl ref wl nwl rwl q14 qb14 VDD 0 trovane_bitcell
+Xcell15 bl nbl ref wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 
 * alternate stored states, so half the read stacks leak with the lower device on
 .ic v(q0)=0 v(qb0)={vdd}
@@ -54,14 +54,10 @@ Xcell15 bl nbl wl nwl rwl q15 qb15 VDD 0 trovane_bitcell
 * the replica RWL stays low, as nBL's read ports do
 Vref vref_drive 0 {vdd + vref_shift}
 Rref vref_drive vref 1k
-Xpch nbl ref vref pch_b VDD 0 trovane_precharge
+Xpch nbl ref bl vref pch_b VDD 0 trovane_precharge
 Vrwlr rwlr_drive 0 0
 Rrwlr rwlr_drive rwlr 1k
-Xdummy ref rwlr pch_b VDD 0 trovane_ref_dummy
-
-* column wire, 16 cells of 3.2 um at 0.12 fF/um
-Cwire_nbl nbl 0 6.1f
-Cwire_ref ref 0 6.1f
+Xdummy ref bl nbl rwlr pch_b VDD 0 trovane_ref_dummy
 
 * PCH_B rises at 0.5 ns, SAE one tick later, decision read 4.5 ns after SAE
 * The operating point already holds the precharged state, so the run starts just before PCH_B rises.

@@ -22,7 +22,7 @@ Rq QD Q 10
 Vqb QBD 0 0
 Rqb QBD QB 1e12
 
-X1 BL nBL WL nWL RWL Q QB VDD VSS trovane_bitcell
+X1 BL nBL REF WL nWL RWL Q QB VDD VSS trovane_bitcell
 
 .control
 set polydegree = 1

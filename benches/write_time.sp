@@ -80,51 +80,66 @@ XRD PA PB WLE RWLE PCH_B WL15 nWL15 RWL15 VDD VSS trovane_row_driver
 
 * the other 15 columns on the row
 * their BL is held at their stored 0, so both transmission-gate channels form under WL, the larger gate load
-XL1 LBL1 LNBL1 WL15 nWL15 RWL15 LQ1 LQB1 VDD VSS trovane_bitcell
+XL1 LBL1 LNBL1 LREF1 WL15 nWL15 RWL15 LQ1 LQB1 VDD VSS trovane_bitcell
 Rlbl1 LBL1 VSS 1k
 Rlnbl1 LNBL1 VDD 1k
-XL2 LBL2 LNBL2 WL15 nWL15 RWL15 LQ2 LQB2 VDD VSS trovane_bitcell
+Rlref1 LREF1 VDD 1k
+XL2 LBL2 LNBL2 LREF2 WL15 nWL15 RWL15 LQ2 LQB2 VDD VSS trovane_bitcell
 Rlbl2 LBL2 VSS 1k
 Rlnbl2 LNBL2 VDD 1k
-XL3 LBL3 LNBL3 WL15 nWL15 RWL15 LQ3 LQB3 VDD VSS trovane_bitcell
+Rlref2 LREF2 VDD 1k
+XL3 LBL3 LNBL3 LREF3 WL15 nWL15 RWL15 LQ3 LQB3 VDD VSS trovane_bitcell
 Rlbl3 LBL3 VSS 1k
 Rlnbl3 LNBL3 VDD 1k
-XL4 LBL4 LNBL4 WL15 nWL15 RWL15 LQ4 LQB4 VDD VSS trovane_bitcell
+Rlref3 LREF3 VDD 1k
+XL4 LBL4 LNBL4 LREF4 WL15 nWL15 RWL15 LQ4 LQB4 VDD VSS trovane_bitcell
 Rlbl4 LBL4 VSS 1k
 Rlnbl4 LNBL4 VDD 1k
-XL5 LBL5 LNBL5 WL15 nWL15 RWL15 LQ5 LQB5 VDD VSS trovane_bitcell
+Rlref4 LREF4 VDD 1k
+XL5 LBL5 LNBL5 LREF5 WL15 nWL15 RWL15 LQ5 LQB5 VDD VSS trovane_bitcell
 Rlbl5 LBL5 VSS 1k
 Rlnbl5 LNBL5 VDD 1k
-XL6 LBL6 LNBL6 WL15 nWL15 RWL15 LQ6 LQB6 VDD VSS trovane_bitcell
+Rlref5 LREF5 VDD 1k
+XL6 LBL6 LNBL6 LREF6 WL15 nWL15 RWL15 LQ6 LQB6 VDD VSS trovane_bitcell
 Rlbl6 LBL6 VSS 1k
 Rlnbl6 LNBL6 VDD 1k
-XL7 LBL7 LNBL7 WL15 nWL15 RWL15 LQ7 LQB7 VDD VSS trovane_bitcell
+Rlref6 LREF6 VDD 1k
+XL7 LBL7 LNBL7 LREF7 WL15 nWL15 RWL15 LQ7 LQB7 VDD VSS trovane_bitcell
 Rlbl7 LBL7 VSS 1k
 Rlnbl7 LNBL7 VDD 1k
-XL8 LBL8 LNBL8 WL15 nWL15 RWL15 LQ8 LQB8 VDD VSS trovane_bitcell
+Rlref7 LREF7 VDD 1k
+XL8 LBL8 LNBL8 LREF8 WL15 nWL15 RWL15 LQ8 LQB8 VDD VSS trovane_bitcell
 Rlbl8 LBL8 VSS 1k
 Rlnbl8 LNBL8 VDD 1k
-XL9 LBL9 LNBL9 WL15 nWL15 RWL15 LQ9 LQB9 VDD VSS trovane_bitcell
+Rlref8 LREF8 VDD 1k
+XL9 LBL9 LNBL9 LREF9 WL15 nWL15 RWL15 LQ9 LQB9 VDD VSS trovane_bitcell
 Rlbl9 LBL9 VSS 1k
 Rlnbl9 LNBL9 VDD 1k
-XL10 LBL10 LNBL10 WL15 nWL15 RWL15 LQ10 LQB10 VDD VSS trovane_bitcell
+Rlref9 LREF9 VDD 1k
+XL10 LBL10 LNBL10 LREF10 WL15 nWL15 RWL15 LQ10 LQB10 VDD VSS trovane_bitcell
 Rlbl10 LBL10 VSS 1k
 Rlnbl10 LNBL10 VDD 1k
-XL11 LBL11 LNBL11 WL15 nWL15 RWL15 LQ11 LQB11 VDD VSS trovane_bitcell
+Rlref10 LREF10 VDD 1k
+XL11 LBL11 LNBL11 LREF11 WL15 nWL15 RWL15 LQ11 LQB11 VDD VSS trovane_bitcell
 Rlbl11 LBL11 VSS 1k
 Rlnbl11 LNBL11 VDD 1k
-XL12 LBL12 LNBL12 WL15 nWL15 RWL15 LQ12 LQB12 VDD VSS trovane_bitcell
+Rlref11 LREF11 VDD 1k
+XL12 LBL12 LNBL12 LREF12 WL15 nWL15 RWL15 LQ12 LQB12 VDD VSS trovane_bitcell
 Rlbl12 LBL12 VSS 1k
 Rlnbl12 LNBL12 VDD 1k
-XL13 LBL13 LNBL13 WL15 nWL15 RWL15 LQ13 LQB13 VDD VSS trovane_bitcell
+Rlref12 LREF12 VDD 1k
+XL13 LBL13 LNBL13 LREF13 WL15 nWL15 RWL15 LQ13 LQB13 VDD VSS trovane_bitcell
 Rlbl13 LBL13 VSS 1k
 Rlnbl13 LNBL13 VDD 1k
-XL14 LBL14 LNBL14 WL15 nWL15 RWL15 LQ14 LQB14 VDD VSS trovane_bitcell
+Rlref13 LREF13 VDD 1k
+XL14 LBL14 LNBL14 LREF14 WL15 nWL15 RWL15 LQ14 LQB14 VDD VSS trovane_bitcell
 Rlbl14 LBL14 VSS 1k
 Rlnbl14 LNBL14 VDD 1k
-XL15 LBL15 LNBL15 WL15 nWL15 RWL15 LQ15 LQB15 VDD VSS trovane_bitcell
+Rlref14 LREF14 VDD 1k
+XL15 LBL15 LNBL15 LREF15 WL15 nWL15 RWL15 LQ15 LQB15 VDD VSS trovane_bitcell
 Rlbl15 LBL15 VSS 1k
 Rlnbl15 LNBL15 VDD 1k
+Rlref15 LREF15 VDD 1k
 
 * row wire, 15 columns of 4.6 um at 0.12 fF/um, lumped at the far end
 Cwl WL15 VSS 8.28f

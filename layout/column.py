@@ -173,8 +173,11 @@ class Drawing:
 
     # Frame shared by every leaf cell
 
-    def frame(self, tracks, well_bottom):
+    def frame(self, tracks, well_bottom, through=()):
         """Rails, taps, the n-well from well_bottom up, and the met2 tracks the cell carries.
+
+        Tracks named in through only cross the cell. They are labelled as ports all the same,
+        so the cell's extracted netlist carries their wire.
 
         VSS runs on the lower edge and VDD on the upper, each over its tap, so a cell and its
         mirror image share a rail, a tap and the well where they abut.
@@ -187,6 +190,10 @@ class Drawing:
         for name in tracks:
             x, width = TRACK[name]
             self.box("met2", x - width / 2, 0, x + width / 2, self.height)
+        for name in through:
+            x, width = TRACK[name]
+            self.pin("met2", name, x - width / 2, self.height / 2 - 0.3,
+                     x + width / 2, self.height / 2 + 0.3)
         for name, y in (("VSS", 0), ("VDD", self.height)):
             x, width = TRACK[name]
             self.via1(x, y)
@@ -215,7 +222,7 @@ def main(argv=None):
 def draw_write_driver(layout):
     """Two inverters, D to DB to BL; the BL stage's drains sit on the BL track."""
     d = Drawing(layout, "trovane_write_driver", 4.8)
-    d.frame(TRACK, 2.12)
+    d.frame(TRACK, 2.12, through=("nBL", "REF"))
 
     # BL stage, drains on the BL track
     x0 = TRACK["BL"][0] - 0.125
@@ -251,7 +258,7 @@ def draw_write_driver(layout):
 def draw_precharge(layout):
     """nBL precharge and the REF sampler as a matched pair, over this column's VREF decoupling."""
     d = Drawing(layout, "trovane_precharge", 16.1)
-    d.frame(TRACK, 14.1)
+    d.frame(TRACK, 14.1, through=("BL",))
 
     # VREF decoupling, both 4 x 4 devices as three parallel fingers of W = 2.665 (8 um in all,
     # 0.06 % short), L = 4 across the cell, with their gates joined by a poly spine on the right

@@ -1,6 +1,8 @@
 * Trovane ten-transistor cell, write cuts inverter B's loop in its own row
 
-.subckt trovane_bitcell BL nBL WL nWL RWL Q QB VDD VSS
+.subckt trovane_bitcell BL nBL REF WL nWL RWL Q QB VDD VSS
+
+* REF runs through the cell beside nBL and touches no device, so it carries the same wire as nBL
 
 * inverter A (Q to QB), never cut
 * L = 0.25 for hold mismatch and leakage

@@ -1,6 +1,8 @@
 * Trovane nBL precharge, matched VREF sampler onto REF, and this column's share of VREF decoupling
 
-.subckt trovane_precharge nBL REF VREF PCH_B VDD VSS
+.subckt trovane_precharge nBL REF BL VREF PCH_B VDD VSS
+
+* BL only passes through
 
 * PMOS at L = 0.18, since at 0.15 a pfet_01v8 leaks about 200 nA/um at ff_hot
 

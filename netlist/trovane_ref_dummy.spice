@@ -1,6 +1,8 @@
 * Trovane REF dummy, nBL's read-port load on REF and one read stack that copies the selected port
 
-.subckt trovane_ref_dummy REF RWLR PCH_B VDD VSS
+.subckt trovane_ref_dummy REF BL nBL RWLR PCH_B VDD VSS
+
+* BL and nBL only pass through
 
 * PMOS at L = 0.18, since at 0.15 a pfet_01v8 leaks about 200 nA/um at ff_hot
 

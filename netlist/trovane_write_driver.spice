@@ -1,6 +1,8 @@
 * Trovane write driver, D to BL through two inverters
 
-.subckt trovane_write_driver D BL VDD VSS
+.subckt trovane_write_driver D BL nBL REF VDD VSS
+
+* nBL and REF only pass through
 
 * PMOS at L = 0.18, since at 0.15 a pfet_01v8 leaks about 200 nA/um at ff_hot
 

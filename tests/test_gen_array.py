@@ -15,15 +15,15 @@ def test_each_row_driver_takes_one_line_of_each_predecoder():
 
 def test_column_has_sixteen_cells_on_their_own_rows():
     column = gen_array.column()
-    cells = re.findall(r"^XC(\d+) BL nBL WL(\d+) nWL(\d+) RWL(\d+) ", column, re.M)
+    cells = re.findall(r"^XC(\d+) BL nBL REF WL(\d+) nWL(\d+) RWL(\d+) ", column, re.M)
     assert len(cells) == 16
     assert all(a == b == c == d for a, b, c, d in cells)
 
 
-def test_wire_estimate_of_a_column_line():
+def test_column_lines_carry_no_estimate_once_drawn():
     column = gen_array.column()
-    assert re.search(r"^CNBL nBL VSS 6\.14f$", column, re.M)
-    assert re.search(r"^CREF REF VSS 6\.14f$", column, re.M)
+    assert not re.search(r"^C\S+ (nBL|REF|BL) ", column, re.M)
+    assert re.search(r"^CQ Q VSS 2\.00f$", column, re.M)
     top = gen_array.top()
     assert re.search(r"^CWL7 WL7 VSS 8\.83f$", top, re.M)
 
@@ -40,5 +40,5 @@ def test_replica_row_drives_the_ref_dummies_of_every_column():
 def test_column_ref_dummy_follows_the_replica_row():
     column = gen_array.column()
     assert re.search(r"^\.subckt trovane_column .* RWL15 RWLR PCH_B SAE VREF VDD VSS$", column, re.M)
-    assert re.search(r"^XDUM REF RWLR PCH_B VDD VSS trovane_ref_dummy$", column, re.M)
-    assert re.search(r"^XPRE nBL REF VREF PCH_B VDD VSS trovane_precharge$", column, re.M)
+    assert re.search(r"^XDUM REF BL nBL RWLR PCH_B VDD VSS trovane_ref_dummy$", column, re.M)
+    assert re.search(r"^XPRE nBL REF BL VREF PCH_B VDD VSS trovane_precharge$", column, re.M)
