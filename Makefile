@@ -71,7 +71,7 @@ crossings: all
 
 # Drawn column: layout/column.py writes every leaf cell and the column, trovane_core, to build/gds.
 # signoff runs Magic's and the kit's KLayout DRC, Magic extraction and netgen LVS on them.
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 CORE_CONFIG := signoff/core.toml
 CORE_GDS := build/gds/trovane_core.gds
 
@@ -79,7 +79,7 @@ core: $(CORE_GDS)
 
 $(CORE_GDS): layout/column.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
-	    echo "make core: $(KLAYOUT_PYTHON) has no klayout module (set PYTHON_EXE or KLAYOUT_PYTHON)" >&2; exit 1; }
+	    echo "make core: $(KLAYOUT_PYTHON) has no klayout module (set KLAYOUT_PYTHON)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/column.py --out build/gds
 
 core-inputs:
