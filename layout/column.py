@@ -100,13 +100,15 @@ class Drawing:
 
     # Devices
 
-    def strip(self, kind, x0, y0, width, gates, contacts=None):
+    def strip(self, kind, x0, y0, width, gates, contacts=None, gap=GATE_TO_CONTACT):
         """A row of transistors on one horizontal diffusion strip.
 
         gates lists the gate lengths from left to right. contacts lists, for each of the
         len(gates) + 1 diffusion regions, whether it gets a column of contacts; an uncontacted
-        region between two gates is the shared node of a series stack. Returns the x centres of
-        the regions and of the gates. The strip's bottom edge is y0.
+        region between two gates is the shared node of a series stack. gap is the space from a
+        gate to the contacts beside it; a wider one leaves room for a gate contact between two
+        contact columns. Returns the x centres of the regions and of the gates. The strip's
+        bottom edge is y0.
         """
         regions = len(gates) + 1
         if contacts is None:
@@ -116,8 +118,8 @@ class Drawing:
         for index in range(regions):
             if contacts[index]:
                 end = index in (0, regions - 1)
-                inner = GATE_TO_CONTACT if index > 0 else 0.04
-                outer = GATE_TO_CONTACT if index < regions - 1 else 0.04
+                inner = gap if index > 0 else 0.04
+                outer = gap if index < regions - 1 else 0.04
                 region_x.append(x + inner + CONTACT / 2)
                 x += inner + CONTACT + outer
                 del end
@@ -239,7 +241,100 @@ def draw_write_driver(layout):
     return d.cell
 
 
-DRAWERS = {"trovane_write_driver": draw_write_driver}
+def draw_bitcell(layout):
+    """Latch stack, inverter A beside it, and the read port on nBL; see the cell's netlist."""
+    d = Drawing(layout, "trovane_bitcell", 3.3)
+    d.frame(("VSS", "BL", "nBL", "VDD"), 2.0)
+    n_bottom, width = 0.5, 0.42
+    n_top = n_bottom + width
+    # contact levels between the rows, each carrying one word line
+    low = n_top + 0.3
+    mid = low + 0.44
+    high = mid + 0.42
+    # Magic keeps a poly contact 0.235 from p+ diffusion
+    p_bottom = high + 0.32
+    gap = 0.075
+
+    # Latch stack: NT, NB, NC below and PC, PB, PT above, so WL, QB and nWL each run as one
+    # poly column. nb and pb are contacted too, which gives inverter B the drain and source
+    # lengths of inverter A.
+    n_x, n_gates, n_end = d.strip("n", 0.25, n_bottom, width, [0.15, 0.25, 0.15], gap=gap)
+    p_x, p_gates, p_end = d.strip("p", 0.22, p_bottom, width, [0.18, 0.25, 0.18], gap=gap)
+
+    # inverter A, the same devices one column over, and the read stack sharing its VSS
+    a_x, a_gates, _ = d.strip("n", 2.31, n_bottom, width, [0.25], gap=gap)
+    pa_x, _, _ = d.strip("p", 2.31, p_bottom, width, [0.25], gap=gap)
+    r_x, r_gates, _ = d.strip("n", a_x[1] - 0.125, n_bottom, width, [0.15, 0.15],
+                              [True, False, True])
+    # implant across the gaps between strips
+    d.box("nsdm", n_end, n_bottom - IMPLANT_ENCLOSURE, 2.31, n_top + IMPLANT_ENCLOSURE)
+    d.box("psdm", p_end, p_bottom - IMPLANT_ENCLOSURE, 2.31, p_bottom + width + IMPLANT_ENCLOSURE)
+
+    # gate columns from row to row
+    for n_gate, p_gate, n_length, p_length in ((n_gates[0], p_gates[0], 0.15, 0.18),
+                                               (n_gates[1], p_gates[1], 0.25, 0.25),
+                                               (n_gates[2], p_gates[2], 0.15, 0.18),
+                                               (a_gates[0], a_gates[0], 0.25, 0.25)):
+        d.box("poly", min(n_gate - n_length / 2, p_gate - p_length / 2), n_top + 0.1,
+              max(n_gate + n_length / 2, p_gate + p_length / 2), p_bottom - 0.1)
+    d.box("poly", r_gates[0] - 0.075, n_top, r_gates[0] + 0.075, mid)
+    d.box("poly", r_gates[1] - 0.075, n_top, r_gates[1] + 0.075, low)
+
+    # Gate contacts sit 0.34 from the nearest li column. The read device's contact moves
+    # right, off the QB contact next to it.
+    q_lower, q_upper = n_x[1], p_x[2]
+    qb_lower, qb_upper = a_x[0], pa_x[1]
+    wl_x = q_lower - 0.34
+    qb_gate_x = q_lower + 0.34
+    q_gate_x = qb_upper - 0.34
+    rwl_x = r_gates[1] + 0.17
+    for x, y in ((wl_x, mid), (qb_gate_x, mid), (n_gates[2], low), (q_gate_x, high),
+                 (r_gates[0], mid), (rwl_x, low)):
+        d.poly_contact(x, y)
+    d.box("npc", wl_x - 0.185, low - 0.185, rwl_x + 0.185, high + 0.185)
+
+    # Q and QB cross over each other's gates on two levels
+    d.box("li", q_lower - 0.085, n_bottom + 0.1, q_lower + 0.085, high + 0.085)
+    d.box("li", q_lower - 0.085, high - 0.085, q_gate_x + 0.085, high + 0.085)
+    d.box("li", q_upper - 0.085, high - 0.085, q_upper + 0.085, p_bottom + 0.2)
+    d.box("li", qb_lower - 0.085, n_bottom + 0.1, qb_lower + 0.085, mid + 0.085)
+    d.box("li", qb_gate_x - 0.085, mid - 0.085, r_gates[0] + 0.085, mid + 0.085)
+    d.box("li", qb_upper - 0.085, mid - 0.085, qb_upper + 0.085, p_bottom + 0.2)
+    d.box("li", qb_upper - 0.085, mid - 0.085, r_gates[0] + 0.085, mid + 0.165)
+    d.pin("li", "Q", q_gate_x - 0.5, high - 0.085, q_gate_x, high + 0.085)
+    d.pin("li", "QB", qb_lower + 0.1, mid - 0.085, qb_upper - 0.1, mid + 0.085)
+
+    # rails
+    for x in (n_x[3], a_x[1]):
+        d.box("li", x - 0.085, 0, x + 0.085, n_bottom + 0.2)
+    for x in (p_x[0], pa_x[0]):
+        d.box("li", x - 0.085, p_bottom + 0.2, x + 0.085, d.height)
+        d.box("li", x - 0.085, d.height - 0.085, x + 0.3, d.height)
+
+    # word lines
+    for name, y in (("nWL", low), ("WL", mid), ("RWL", high)):
+        d.pin("met1", name, 0, y - 0.115, PITCH, y + 0.115)
+    d.mcon(wl_x, mid)
+    d.mcon(n_gates[2], low)
+    d.box("li", rwl_x - 0.085, low, rwl_x + 0.085, high + 0.085)
+    d.mcon(rwl_x, high)
+
+    # BL from both rows and nBL from the read drain, each by a met1 stub to its track
+    n_middle, p_middle = n_bottom + width / 2, p_bottom + width / 2
+    for x, y, track in ((n_x[0], n_middle, "BL"), (p_x[3], p_middle, "BL"),
+                        (r_x[2], n_middle, "nBL")):
+        track_x = TRACK[track][0]
+        d.mcon(x, y)
+        d.via1(track_x, y)
+        d.box("met1", min(x - 0.145, track_x - 0.16), y - 0.13, max(x + 0.145, track_x + 0.16),
+              y + 0.13)
+    for name in ("BL", "nBL"):
+        x = TRACK[name][0]
+        d.pin("met2", name, x - 0.1, 1.4, x + 0.1, 2.0)
+    return d.cell
+
+
+DRAWERS = {"trovane_write_driver": draw_write_driver, "trovane_bitcell": draw_bitcell}
 
 if __name__ == "__main__":
     main()
