@@ -242,7 +242,7 @@ def draw_write_driver(layout):
 
 
 def draw_bitcell(layout):
-    """Latch stack, inverter A beside it, and the read port on nBL; see the cell's netlist."""
+    """Ten-transistor cell: latch stack, inverter A beside it and the read port on nBL."""
     d = Drawing(layout, "trovane_bitcell", 3.3)
     d.frame(("VSS", "BL", "nBL", "VDD"), 2.0)
     n_bottom, width = 0.5, 0.42
@@ -256,8 +256,8 @@ def draw_bitcell(layout):
     gap = 0.075
 
     # Latch stack: NT, NB, NC below and PC, PB, PT above, so WL, QB and nWL each run as one
-    # poly column. nb and pb are contacted too, which gives inverter B the drain and source
-    # lengths of inverter A.
+    # poly column. nb and pb get contacts too, which brings inverter B's source and drain
+    # lengths within 0.035 um of inverter A's; both inverters face the same way.
     n_x, n_gates, n_end = d.strip("n", 0.25, n_bottom, width, [0.15, 0.25, 0.15], gap=gap)
     p_x, p_gates, p_end = d.strip("p", 0.22, p_bottom, width, [0.18, 0.25, 0.18], gap=gap)
 
@@ -309,6 +309,7 @@ def draw_bitcell(layout):
         d.box("li", x - 0.085, 0, x + 0.085, n_bottom + 0.2)
     for x in (p_x[0], pa_x[0]):
         d.box("li", x - 0.085, p_bottom + 0.2, x + 0.085, d.height)
+        # joins the tap's li without a notch where it starts
         d.box("li", x - 0.085, d.height - 0.085, x + 0.3, d.height)
 
     # word lines
@@ -334,7 +335,87 @@ def draw_bitcell(layout):
     return d.cell
 
 
-DRAWERS = {"trovane_write_driver": draw_write_driver, "trovane_bitcell": draw_bitcell}
+def draw_ref_dummy(layout):
+    """Fifteen off read ports and the replica read stack on REF, with the DIS inverter."""
+    d = Drawing(layout, "trovane_ref_dummy", 5.24)
+    d.frame(TRACK, 3.9)
+    width = 0.42
+    rows = (0.5, 1.52, 2.44)
+    quads = (0.2, 1.58, 2.96)
+    top = rows[2] + width
+    # contact levels above the third row, as in the bitcell
+    low = top + 0.3
+    mid = low + 0.44
+    high = mid + 0.42
+    p_bottom = high + 0.32
+
+    # Twelve off ports in two rows of pairs. A pair's gates meet in one poly contact between
+    # the rows, tied to the VSS contact that the pair shares, and each REF drain stands alone
+    # like nBL's in the cell.
+    d.box("nsdm", 0.075, rows[0] - IMPLANT_ENCLOSURE, 4.195, rows[2] + 0.84 + IMPLANT_ENCLOSURE)
+    for x0 in quads:
+        for y0 in rows[:2]:
+            regions, gates, _ = d.strip("n", x0, y0, width, [0.15, 0.15])
+        for x in gates:
+            d.box("poly", x - 0.075, rows[0] + width, x + 0.075, rows[1])
+        d.poly_contact(regions[1], (rows[0] + width + rows[1]) / 2)
+        d.box("li", regions[1] - 0.085, 0, regions[1] + 0.085, rows[2] + 0.3)
+
+    # third row: one more pair, then an off port sharing VSS with the replica stack
+    pair_x, pair_gates, _ = d.strip("n", quads[0], rows[2], width, [0.15, 0.15])
+    stack_x, stack_gates, _ = d.strip("n", quads[1], rows[2], width, [0.15, 0.15, 0.15],
+                                      [True, True, False, True])
+    for x in pair_gates:
+        d.box("poly", x - 0.075, top, x + 0.075, low + 0.135)
+    d.poly_contact(pair_x[1], low)
+    d.box("li", pair_x[1] - 0.085, top - 0.2, pair_x[1] + 0.085, low)
+
+    off_x = stack_x[1] - 0.34
+    d.box("poly", stack_gates[0] - 0.075, top, stack_gates[0] + 0.075, low)
+    d.poly_contact(off_x, low)
+    d.box("li", stack_x[1] - 0.085, top - 0.2, stack_x[1] + 0.085, low + 0.085)
+    d.box("li", off_x - 0.085, low - 0.085, stack_x[1] + 0.085, low + 0.085)
+
+    # replica stack, contacted as the cell's read stack
+    rwlr_x = stack_gates[2] + 0.17
+    d.box("poly", stack_gates[1] - 0.075, top, stack_gates[1] + 0.075, mid)
+    d.box("poly", stack_gates[2] - 0.075, top, stack_gates[2] + 0.075, low)
+    d.poly_contact(stack_gates[1], mid)
+    d.poly_contact(rwlr_x, low)
+    d.box("npc", pair_x[1] - 0.185, low - 0.185, rwlr_x + 0.185, mid + 0.185)
+
+    # DIS inverter over the third pair column
+    n_x, n_gates, _ = d.strip("n", 3.39, rows[2], 0.84, [0.15])
+    p_x, _, _ = d.strip("p", 3.375, p_bottom, width, [0.18])
+    d.box("poly", n_gates[0] - 0.09, rows[2] + 0.94, n_gates[0] + 0.09, p_bottom - 0.1)
+    pch_x = n_x[1] - 0.34
+    d.poly_contact(pch_x, high)
+    d.box("li", p_x[0] - 0.085, p_bottom + 0.2, p_x[0] + 0.085, d.height)
+    d.box("li", n_x[1] - 0.085, rows[2] + 0.5, p_x[1] + 0.085, p_bottom + 0.2)
+    d.box("li", stack_gates[1] - 0.085, mid - 0.085, p_x[1] + 0.085, mid + 0.085)
+
+    # lines
+    d.pin("met1", "RWLR", 0, low - 0.115, PITCH, low + 0.115)
+    d.pin("met1", "PCH_B", 0, high - 0.115, PITCH, high + 0.115)
+    d.mcon(rwlr_x, low)
+    d.mcon(pch_x, high)
+
+    # REF drains of each row on one met1 strap to the track
+    ref_x = TRACK["REF"][0]
+    drains = ([x + offset for x in quads for offset in (0.125, 0.985)],) * 2 + (
+        [pair_x[0], pair_x[2], stack_x[0], stack_x[3]],)
+    for y0, xs in zip(rows, drains):
+        y = y0 + width / 2
+        for x in xs:
+            d.mcon(x, y)
+        d.box("met1", min(xs) - 0.145, y - 0.13, max(max(xs) + 0.145, ref_x + 0.16), y + 0.13)
+        d.via1(ref_x, y)
+    d.pin("met2", "REF", ref_x - 0.1, 3.0, ref_x + 0.1, 3.6)
+    return d.cell
+
+
+DRAWERS = {"trovane_write_driver": draw_write_driver, "trovane_bitcell": draw_bitcell,
+           "trovane_ref_dummy": draw_ref_dummy}
 
 if __name__ == "__main__":
     main()
