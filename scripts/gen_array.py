@@ -7,10 +7,11 @@ import pathlib
 ROWS = 16
 COLUMNS = 16
 
-# Wire estimate: 0.12 fF per um of metal on a 4.6 um x 3.2 um cell pitch
+# Wire estimate for the lines the drawn column does not hold (rows, predecoded and control
+# lines): 0.12 fF per um of metal on the drawn cell's 4.6 um x 3.3 um
 FF_PER_UM = 0.12
 CELL_WIDTH_UM = 4.6
-CELL_HEIGHT_UM = 3.2
+CELL_HEIGHT_UM = 3.3
 
 COLUMN_WIRE_FF = FF_PER_UM * CELL_HEIGHT_UM * ROWS
 ROW_WIRE_FF = FF_PER_UM * CELL_WIDTH_UM * COLUMNS
