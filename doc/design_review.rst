@@ -95,7 +95,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - hides a broken decoder
      - The pattern writes the checkerboard to every row, then reads each row and writes its inverse
        before the next row, then reads every inverse. An aliased row then reads the wrong word.
-     - the pattern sequencer uses the new order. The generator's test holds each row driver to one line of each predecoder. The pattern run on a macro with both predecoders on A[1:0] has not been made.
+     - the pattern sequencer uses the new order. The generator's test holds each row driver to one line of each predecoder. A copy of the macro with both predecoders on A[1:0] failed pattern_fast at tt with 192 bits of 512 (every bit of addresses 4 to 15 in one of their two reads; one-off ``signoff sim`` run on the schematic, outside CI).
    * - R3
      - The user can't find tick 0, yet A and D may change only in ticks 3 to 6. A user counting from
        reset is two ticks off and writes into the old row.
