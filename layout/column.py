@@ -402,6 +402,12 @@ def draw_bitcell(layout):
         d.via1(track_x, y)
         d.box("met1", min(x - 0.145, track_x - 0.16), y - 0.13, max(x + 0.145, track_x + 0.16),
               y + 0.13)
+    # REF gets a stub of the same length as nBL's, tied to nothing, so both lines carry about
+    # the same wire per cell and the precharge kick stays common mode
+    stub = abs(r_x[2] - TRACK["nBL"][0]) + 0.305
+    ref_x = TRACK["REF"][0]
+    d.via1(ref_x, p_middle + 0.16)
+    d.box("met1", 4.0 - stub, p_middle + 0.03, 4.0, p_middle + 0.29)
     for name in ("BL", "nBL"):
         x = TRACK[name][0]
         d.pin("met2", name, x - 0.1, 1.4, x + 0.1, 2.0)
@@ -473,16 +479,28 @@ def draw_ref_dummy(layout):
     d.mcon(rwlr_x, low)
     d.mcon(pch_x, high)
 
-    # REF drains of each row on one met1 strap to the track
+    # REF drains of the lower rows on one met1 strap each to the track
     ref_x = TRACK["REF"][0]
-    drains = ([x + offset for x in quads for offset in (0.125, 0.985)],) * 2 + (
-        [pair_x[0], pair_x[2], stack_x[0], stack_x[3]],)
-    for y0, xs in zip(rows, drains):
+    drains = [x + offset for x in quads for offset in (0.125, 0.985)]
+    for y0 in rows[:2]:
         y = y0 + width / 2
-        for x in xs:
+        for x in drains:
             d.mcon(x, y)
-        d.box("met1", min(xs) - 0.145, y - 0.13, max(max(xs) + 0.145, ref_x + 0.16), y + 0.13)
+        d.box("met1", min(drains) - 0.145, y - 0.13, max(max(drains) + 0.145, ref_x + 0.16),
+              y + 0.13)
         d.via1(ref_x, y)
+
+    # The third row's drains drop on li to the drains below them. A met1 strap there ran
+    # beside RWLR and gave REF 0.37 fF to it, against nBL's 0.06 fF to the selected RWL, which
+    # lifted REF by about 15 mV as RWLR rose.
+    join = rows[1] + width - 0.08
+    for x in (pair_x[0], pair_x[2], stack_x[0]):
+        d.box("li", x - 0.085, join, x + 0.085, rows[2] + 0.08)
+    below = quads[2] + 0.125
+    middle = (rows[1] + width + rows[2]) / 2
+    d.box("li", stack_x[3] - 0.085, middle - 0.085, stack_x[3] + 0.085, rows[2] + 0.08)
+    d.box("li", stack_x[3] - 0.085, middle - 0.085, below + 0.085, middle + 0.085)
+    d.box("li", below - 0.085, join, below + 0.085, middle + 0.085)
     d.pin("met2", "REF", ref_x - 0.1, 3.0, ref_x + 0.1, 3.6)
     return d
 
