@@ -123,7 +123,9 @@ def deck(name):
         lines.append(f"C{k} {out} 0 5f")
     lines += [
         "",
-        f".tran 10p {end:.1f}n",
+        "* A 50 ps step ceiling: the step control resolves each clock edge on its own, and a",
+        "* 10 ps ceiling tripled the run time with the same tick_errors at tt.",
+        f".tran 10p {end:.1f}n 0 50p",
         "",
         ".control",
         "set num_threads=1",
