@@ -43,8 +43,11 @@ class Drawing:
         self.cell = layout.create_cell(name)
         self.name = name
         self.height = height
+        self.transposed = False
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.transposed:
+            x1, y1, x2, y2 = y1, x1, y2, x2
         index = self.layout.layer(*LAYER[layer])
         self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
                                               um(max(x1, x2)), um(max(y1, y2))))
@@ -71,12 +74,14 @@ class Drawing:
         half = CONTACT / 2
         self.box("licon", x - half, y - half, x + half, y + half)
 
-    def mcon(self, x, y):
+    def mcon(self, x, y, upright=False):
+        """upright puts the wider met1 enclosure above and below, for landing on a vertical wire."""
         half = CONTACT / 2
         self.box("mcon", x - half, y - half, x + half, y + half)
         self.box("li", x - half, y - half, x + half, y + half)
         # met1 around mcon: 0.03 all round, 0.06 on two opposite sides
-        self.box("met1", x - half - 0.06, y - half - 0.03, x + half + 0.06, y + half + 0.03)
+        wide, narrow = (0.03, 0.06) if upright else (0.06, 0.03)
+        self.box("met1", x - half - wide, y - half - narrow, x + half + wide, y + half + narrow)
 
     def via1(self, x, y):
         half = 0.075
@@ -90,24 +95,37 @@ class Drawing:
         self.box("met2", x - half - 0.04, y - half - 0.085, x + half + 0.04, y + half + 0.085)
         self.box("met3", x - half - 0.065, y - half - 0.065, x + half + 0.065, y + half + 0.065)
 
-    def poly_contact(self, x, y):
-        """Poly pad with licon, npc and li1, centred at (x, y); the pad is 0.33 wide, 0.27 high."""
+    def poly_contact(self, x, y, upright=False):
+        """Poly pad with licon, npc and li1, centred at (x, y); the pad is 0.33 wide, 0.27 high.
+
+        upright turns the pad to 0.27 wide, 0.33 high, so it fits between gates at a close pitch.
+        """
         half = CONTACT / 2
-        self.box("poly", x - half - 0.08, y - half - 0.05, x + half + 0.08, y + half + 0.05)
+        wide, narrow = (0.05, 0.08) if upright else (0.08, 0.05)
+        self.box("poly", x - half - wide, y - half - narrow, x + half + wide, y + half + narrow)
         self.box("licon", x - half, y - half, x + half, y + half)
         self.box("npc", x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
         self.box("li", x - half, y - half - 0.08, x + half, y + half + 0.08)
 
     # Devices
 
-    def strip(self, kind, x0, y0, width, gates, contacts=None):
+    def strip(self, kind, x0, y0, width, gates, contacts=None, vertical=False):
         """A row of transistors on one horizontal diffusion strip.
 
         gates lists the gate lengths from left to right. contacts lists, for each of the
         len(gates) + 1 diffusion regions, whether it gets a column of contacts; an uncontacted
         region between two gates is the shared node of a series stack. Returns the x centres of
         the regions and of the gates. The strip's bottom edge is y0.
+
+        vertical turns the strip upright: it is width wide from x0, the gates stack upward from
+        y0 with horizontal poly, and the centres returned are y values.
         """
+        if vertical:
+            self.transposed = True
+            try:
+                return self.strip(kind, y0, x0, width, gates, contacts)
+            finally:
+                self.transposed = False
         regions = len(gates) + 1
         if contacts is None:
             contacts = [True] * regions
@@ -239,7 +257,315 @@ def draw_write_driver(layout):
     return d.cell
 
 
-DRAWERS = {"trovane_write_driver": draw_write_driver}
+def draw_sense_amp(layout):
+    """StrongARM latch, output buffers, NAND hold latch and output inverter, mirrored about x = 2.3.
+
+    The latch PMOS sit in a band of n-well right over the NMOS latch. The logic above has its
+    NMOS rows in a hole of the n-well, which a strip at the left edge keeps in one piece.
+    """
+    # rows, bottom to top
+    tail_y, pair_y, latch_y = 0.83, 2.09, 4.77
+    pair_top = pair_y + 2.0
+    latch_top = latch_y + 2.0
+    top_y = latch_top + 1.13
+    vdd_bus = top_y + 1.26
+    buf_p = vdd_bus + 0.21
+    pad_low = buf_p + 0.84 + 0.32
+    pad_high = pad_low + 0.42
+    buf_n = pad_high + 0.275
+    buf_top = buf_n + 0.84
+    hold_n = buf_top + 0.87
+    gap_low = hold_n + 0.84 + 0.275
+    gap_high = gap_low + 0.42
+    hold_p = gap_high + 0.32
+    hold_top = hold_p + 0.84
+    height = round(hold_top + 0.96, 3)
+
+    d = Drawing(layout, "trovane_sense_amp", height)
+    axis = PITCH / 2
+
+    def mirror(x):
+        return PITCH - x
+
+    # XN and XP climb beside the latch to the reset devices
+    xn_x, xp_x = 0.6, mirror(0.6)
+
+    # The pair's middle (XN) region is wider than XP's two ends together: the extra junction
+    # area makes up for XP's longer route (across to the far end, and beside REF). The width
+    # was trimmed on the extracted offset.
+    filler = 0.31
+    half_width = 0.265 + 0.5 + 0.28 + 0.5 + 0.21
+
+    # SAE line and tail, two fingers a side under the pair's tail regions
+    # The tail's gate strap runs out to both edges, where poly rises to the reset devices.
+    d.pin("met1", "SAE", 0, 0.415, PITCH, 0.645)
+    tail_x = axis - filler / 2 - 0.85
+    for x0 in (tail_x, mirror(tail_x)):
+        regions, _, _ = d.strip("n", x0 - 0.555, tail_y, 0.5, [0.15, 0.15])
+        for x in (regions[0], regions[2]):
+            d.box("li", x - 0.085, 0, x + 0.085, tail_y + 0.3)
+    d.box("nsdm", 1.8, tail_y - IMPLANT_ENCLOSURE, mirror(1.8), tail_y + 0.5 + IMPLANT_ENCLOSURE)
+    d.box("poly", 0, tail_y - 0.37, PITCH, tail_y - 0.1)
+    d.poly_contact(axis, 0.53)
+    d.mcon(axis, 0.53)
+
+    # input pair, INN outside and INP inside (ABBA), TAIL shared
+    # Drawn as two halves with a filler between, the middle contacted by one column on the axis.
+    half, half_gates, x1 = d.strip("n", axis - filler / 2 - half_width, pair_y, 2.0, [0.5, 0.5],
+                                   contacts=[True, True, False])
+    other, other_gates, _ = d.strip("n", mirror(x1), pair_y, 2.0, [0.5, 0.5],
+                                    contacts=[False, True, True])
+    d.box("diff", x1, pair_y, mirror(x1), pair_y + 2.0)
+    d.box("nsdm", x1, pair_y - IMPLANT_ENCLOSURE, mirror(x1), pair_y + 2.0 + IMPLANT_ENCLOSURE)
+    for row in range(6):
+        d.licon(axis, pair_y + 0.15 + row * 0.34)
+    d.box("li", axis - 0.085, pair_y - 0.015, axis + 0.085, pair_y + 2.015)
+    pair = [half[0], half[1], axis, other[1], other[2]]
+    gates = half_gates + other_gates
+    for gx in gates:
+        d.box("poly", gx - 0.25, pair_y - 0.41, gx + 0.25, pair_y)
+        d.poly_contact(gx, pair_y - 0.275)
+    for x in (pair[1], pair[3]):
+        d.box("li", x - 0.085, tail_y + 0.1, x + 0.085, pair_y + 0.5)
+    d.box("li", gates[1] - 0.085, pair_y - 0.36, gates[2] + 0.085, pair_y - 0.19)
+    d.box("li", axis - 0.085, 0.95, axis + 0.085, pair_y - 0.19)
+    d.mcon(axis, 0.95)
+    d.via1(axis, 0.95)
+    # the pair's two TAIL regions joined on met1 under the input straps
+    for x in (pair[1], pair[3]):
+        d.mcon(x, 1.34)
+    d.box("met1", pair[1], 1.225, pair[3], 1.455)
+    for gx in (gates[0], gates[3]):
+        d.mcon(gx, pair_y - 0.275)
+    d.box("met1", gates[0], pair_y - 0.39, gates[3], pair_y - 0.16)
+    d.via1(TRACK["REF"][0], pair_y - 0.275)
+    d.pin("met2", "INP", axis - 0.1, 0.9, axis + 0.1, 1.6)
+    d.pin("met2", "INN", TRACK["REF"][0] - 0.1, 0.9, TRACK["REF"][0] + 0.1, 1.6)
+
+    # cross-coupled NMOS, two fingers each, sources outside and drain in the middle
+    left, left_gates, _ = d.strip("n", 0.855, latch_y, 2.0, [0.25, 0.25])
+    right, right_gates, _ = d.strip("n", mirror(0.855) - 1.31, latch_y, 2.0, [0.25, 0.25])
+    d.box("nsdm", 2.0, latch_y - IMPLANT_ENCLOSURE, mirror(2.0), latch_top + IMPLANT_ENCLOSURE)
+
+    # XN and XP between the pair and the latch
+    # XN is the pair's middle region and XP its two ends, so XP crosses over on met1.
+    band = 4.5
+    d.box("li", left[2] - 0.085, pair_top - 0.015, pair[2] + 0.085, pair_top + 0.17)
+    d.box("li", left[2] - 0.085, pair_top - 0.015, left[2] + 0.085, latch_y)
+    d.box("li", xn_x - 0.085, band - 0.085, left[2] + 0.085, band + 0.085)
+    d.box("li", right[0] - 0.085, band - 0.085, xp_x + 0.085, band + 0.085)
+    d.box("li", pair[4] - 0.085, pair_top, pair[4] + 0.085, band + 0.085)
+    for x in (left[0], left[2], right[0], right[2]):
+        d.box("li", x - 0.085, band, x + 0.085, latch_y)
+    for x in (pair[0], pair[4]):
+        d.mcon(x, pair_top - 0.09)
+    d.box("met1", pair[0], pair_top - 0.205, pair[4], pair_top + 0.025)
+    # XN gets a met1 run over the latch's lower edge, like XP's over the pair's upper edge
+    d.mcon(left[0], latch_y + 0.115)
+    d.box("met1", pair[0] - 0.145, latch_y, xp_x - 0.21, latch_y + 0.45)
+    d.box("met1", pair[0] - 0.145, band - 0.145, xn_x + 0.115, latch_y + 0.1)
+
+    # cross-coupled PMOS in one strip over the latch, the reset pairs upright beside it
+    upper, upper_gates, _ = d.strip("p", 1.595, top_y, 1.0, [0.3, 0.3])
+    reset_y = top_y - 0.2
+    reset_l, sae_l, _ = d.strip("p", 0.3, reset_y, 0.5, [0.18, 0.18], vertical=True)
+    reset_r, sae_r, _ = d.strip("p", mirror(0.8), reset_y, 0.5, [0.18, 0.18], vertical=True)
+    reset_x = (0.55, mirror(0.55))
+    for gy in sae_l:
+        d.box("poly", 0, gy - 0.09, 0.3, gy + 0.09)
+        d.box("poly", mirror(0.3), gy - 0.09, PITCH, gy + 0.09)
+    for x in (0, PITCH - 0.15):
+        d.box("poly", x, tail_y - 0.37, x + 0.15, sae_l[1] + 0.09)
+
+    # XN and XP climb beside the latch to the reset devices' lower regions
+    for x, rx in ((xn_x, reset_x[0]), (xp_x, reset_x[1])):
+        d.mcon(x, band, upright=True)
+        d.mcon(rx, reset_l[0])
+        d.box("met1", x - 0.07, band - 0.115, x + 0.07, reset_l[0] + 0.115)
+
+    # latch cross-coupling, laid out as two inverters
+    # OUTP's gates (XLN, XUN) are one poly piece on the left, OUTN's on the right; the crossing
+    # is two met1 tracks, OUTP low and OUTN high.
+    outp_y, outn_y = latch_top + 0.365, latch_top + 0.785
+    d.box("poly", left_gates[0] - 0.125, latch_top + 0.1, left_gates[1] + 0.125, latch_top + 0.465)
+    d.box("poly", left_gates[1] - 0.125, latch_top + 0.1, upper_gates[0] + 0.15, top_y - 0.1)
+    d.box("poly", right_gates[0] - 0.125, latch_top + 0.1, right_gates[1] + 0.125, latch_top + 0.465)
+    d.box("poly", upper_gates[1] - 0.15, latch_top + 0.1, right_gates[0] + 0.125, top_y - 0.1)
+    pad_l, pad_r = 2.05, mirror(2.05)
+    d.poly_contact(pad_l, outp_y)
+    d.poly_contact(pad_r, outn_y)
+    d.box("npc", pad_l - 0.185, outp_y - 0.185, pad_r + 0.185, outn_y + 0.185)
+    d.mcon(pad_l, outp_y)
+    d.mcon(pad_r, outn_y, upright=True)
+    drain_x = (1.0, mirror(1.0))
+    # OUTP: XLP and XROP drains on li, XUP's drain and the left pad on met1
+    d.box("li", right[1] - 0.085, latch_top, right[1] + 0.085, outp_y + 0.085)
+    d.box("li", drain_x[1] - 0.085, outp_y - 0.085, drain_x[1] + 0.085, reset_l[2] + 0.085)
+    d.box("li", drain_x[1] - 0.085, reset_l[2] - 0.085, reset_x[1], reset_l[2] + 0.085)
+    d.box("li", right[1] - 0.085, outp_y - 0.085, drain_x[1] + 0.085, outp_y + 0.085)
+    d.mcon(right[1], outp_y)
+    d.box("met1", pad_l - 0.145, outp_y - 0.115, right[1] + 0.145, outp_y + 0.115)
+    d.mcon(upper[2], top_y + 0.5, upright=True)
+    d.box("met1", upper[2] - 0.07, outp_y - 0.115, upper[2] + 0.07, top_y + 0.5)
+    # OUTN: XLN and XRON drains on li, XUN's drain and the right pad on met1
+    d.box("li", left[1] - 0.085, latch_top, left[1] + 0.085, outn_y + 0.085)
+    d.box("li", drain_x[0] - 0.085, outn_y - 0.085, drain_x[0] + 0.085, reset_l[2] + 0.085)
+    d.box("li", reset_x[0], reset_l[2] - 0.085, drain_x[0] + 0.085, reset_l[2] + 0.085)
+    d.box("li", drain_x[0] - 0.085, outn_y - 0.085, left[1] + 0.085, outn_y + 0.085)
+    d.mcon(left[1], outn_y)
+    d.box("met1", left[1] - 0.145, outn_y - 0.115, pad_r + 0.115, outn_y + 0.115)
+    d.mcon(upper[0], top_y + 0.5, upright=True)
+    d.box("met1", upper[0] - 0.07, outn_y - 0.115, upper[0] + 0.07, top_y + 0.5)
+
+    # VDD over the latch PMOS row, from the VDD track
+    d.box("li", upper[1] - 0.085, top_y + 0.3, upper[1] + 0.085, vdd_bus)
+    for x, edge in ((reset_x[0], 0.13), (reset_x[1], mirror(0.13))):
+        d.box("li", min(x, edge) - 0.085, reset_l[1] - 0.085, max(x, edge) + 0.085, reset_l[1] + 0.085)
+        d.box("li", edge - 0.085, reset_l[1] - 0.085, edge + 0.085, vdd_bus)
+    d.box("li", 0.045, vdd_bus - 0.085, PITCH - 0.045, vdd_bus + 0.085)
+    d.mcon(TRACK["VDD"][0], vdd_bus)
+    d.via1(TRACK["VDD"][0], vdd_bus)
+
+    # Logic. The buffers sit in a PMOS row over the VDD bus and an NMOS row in a hole of the
+    # n-well above it; the hold latch's NMOS row shares a substrate tap with them, and its PMOS
+    # row is in the frame's well. A strip of n-well at the left edge joins the two wells.
+    # buffers: two inverters a side in one strip, A on OUTN or OUTP, B on A's output
+    buffers = {}
+    for name, x0 in (("set", 1.22), ("reset", 2.72)):
+        n_regions, n_gates, _ = d.strip("n", x0, buf_n, 0.84, [0.15, 0.15])
+        p_regions, p_gates, _ = d.strip("p", x0 - 0.015, buf_p, 0.84, [0.18, 0.18])
+        buffers[name] = (n_regions, n_gates, p_regions, p_gates)
+        for gn, gp in zip(n_gates, p_gates):
+            d.box("poly", min(gn - 0.075, gp - 0.09), buf_p + 0.94, max(gn + 0.075, gp + 0.09), buf_n - 0.1)
+        # VDD down to the bus, VSS up to the tap
+        d.box("li", p_regions[1] - 0.085, vdd_bus, p_regions[1] + 0.085, buf_p + 0.4)
+        # input pad low, second gate's pad high, the outputs' joins jogged outward
+        a_pad, b_pad = n_gates[0] - 0.01, n_gates[1] + 0.025
+        d.poly_contact(a_pad, pad_low, upright=True)
+        d.poly_contact(b_pad, pad_high, upright=True)
+        d.box("npc", a_pad - 0.185, pad_low - 0.185, b_pad + 0.185, pad_high + 0.185)
+        out_a = a_pad - 0.34
+        out_b = b_pad + 0.34
+        for x, region in ((out_a, 0), (out_b, 2)):
+            d.box("li", x - 0.085, buf_p + 0.5, x + 0.085, buf_n + 0.34)
+            for regions, y in ((p_regions, buf_p + 0.5), (n_regions, buf_n + 0.34)):
+                d.box("li", min(x, regions[region]) - 0.085, y - 0.085,
+                      max(x, regions[region]) + 0.085, y + 0.085)
+        d.box("li", out_a - 0.085, pad_high - 0.085, b_pad, pad_high + 0.085)
+        d.mcon(a_pad, pad_low, upright=True)
+        buffers[name] += (a_pad, out_b)
+    # one implant area over the buffers and the latch PMOS above them, so no narrow gaps
+    d.box("psdm", 0.175, top_y + 0.5, mirror(0.175), buf_p + 0.84 + IMPLANT_ENCLOSURE)
+    d.box("nsdm", 1.22 - IMPLANT_ENCLOSURE, buf_n - IMPLANT_ENCLOSURE, 3.83 + IMPLANT_ENCLOSURE,
+          buf_n + 0.84 + IMPLANT_ENCLOSURE)
+    for drain, pad in ((upper[0], buffers["set"][4]), (upper[2], buffers["reset"][4])):
+        d.box("met1", min(drain, pad) - 0.07, pad_low - 0.145, max(drain, pad) + 0.07, pad_low + 0.145)
+        d.box("met1", drain - 0.07, top_y + 0.5, drain + 0.07, pad_low + 0.145)
+
+    # substrate tap between the buffers' NMOS and the hold latch's NMOS, on the VSS track
+    tap_y = buf_top + 0.27
+    # The tap stays 0.235 clear of the SETB and RSTB gate contacts beside it.
+    d.box("tap", 2.7, tap_y, 3.59, tap_y + 0.29)
+    d.box("psdm", 2.7 - IMPLANT_ENCLOSURE, tap_y - IMPLANT_ENCLOSURE, 3.59 + IMPLANT_ENCLOSURE,
+          tap_y + 0.29 + IMPLANT_ENCLOSURE)
+    vss_y = tap_y + 0.145
+    for x in (2.905, 3.245):
+        d.licon(x, vss_y)
+    d.box("li", 2.74, vss_y - 0.085, 3.41, vss_y + 0.085)
+    # VSS bus under the SETB gate contact, joined to the tap right of it
+    vss_bus = buf_top + 0.17
+    d.box("li", TRACK["VSS"][0] - 0.085, vss_bus - 0.085, 3.41, vss_bus + 0.085)
+    d.box("li", 2.74, vss_bus, 3.41, vss_y)
+    d.mcon(TRACK["VSS"][0], vss_bus)
+    d.via1(TRACK["VSS"][0], vss_bus)
+    for name in ("set", "reset"):
+        x = buffers[name][0][1]
+        d.box("li", x - 0.085, buf_top - 0.1, x + 0.085, vss_bus)
+
+    # hold latch NMOS: the output inverter upright on the left, then both NAND stacks in one
+    # strip with SN and RN drawn wide so the gates can be contacted between the drains
+    xon, xon_gates, _ = d.strip("n", 1.2, hold_n, 0.42, [0.15, 0.15], vertical=True)
+    stack_a, stack_a_gates, _ = d.strip("n", 2.0, hold_n, 0.84, [0.15], contacts=[True, False])
+    stack_b, stack_b_gates, _ = d.strip("n", 2.625, hold_n, 0.84, [0.15, 0.15],
+                                        contacts=[False, True, False])
+    stack_c, stack_c_gates, _ = d.strip("n", 3.625, hold_n, 0.84, [0.15], contacts=[False, True])
+    d.box("nsdm", 1.2, hold_n - IMPLANT_ENCLOSURE, 2.2, hold_n + 0.84 + IMPLANT_ENCLOSURE)
+    n_cols = [stack_a_gates[0], stack_b_gates[0], stack_b_gates[1], stack_c_gates[0]]
+    lq_n, vss_n, lqb_n = stack_a[0], stack_b[1], stack_c[1]
+
+    # hold latch PMOS: output inverter (two fingers) and both NAND gates
+    xop, xop_gates, _ = d.strip("p", 0.5, hold_p, 0.84, [0.18, 0.18])
+    nand, p_cols, _ = d.strip("p", 2.08, hold_p, 0.84, [0.18] * 4)
+    d.box("psdm", 1.5, hold_p - IMPLANT_ENCLOSURE, 2.2, hold_p + 0.84 + IMPLANT_ENCLOSURE)
+    for gn, gp in zip(n_cols, p_cols):
+        d.box("poly", min(gn - 0.075, gp - 0.09), hold_n + 0.94, max(gn + 0.075, gp + 0.09), hold_p - 0.1)
+
+    # SETB and RSTB reach their NAND gates under the NMOS row, from the buffers' outputs
+    for (name, col) in (("set", n_cols[0]), ("reset", n_cols[3])):
+        line = buffers[name][5]
+        d.box("poly", col - 0.075, hold_n - 0.3, col + 0.075, hold_n)
+        d.poly_contact(col, hold_n - 0.275, upright=True)
+        d.mcon(col, hold_n - 0.275, upright=True)
+        d.mcon(line, pad_high, upright=True)
+        d.box("met1", min(col, line) - 0.115, hold_n - 0.42, max(col, line) + 0.115, hold_n - 0.13)
+        d.box("met1", line - 0.07, pad_high, line + 0.07, hold_n - 0.13)
+
+    # LQ: NAND set drains to the reset NAND's LQ gate, all on li
+    d.box("li", lq_n - 0.085, hold_n + 0.7, lq_n + 0.085, gap_high + 0.085)
+    d.box("li", lq_n - 0.085, gap_high - 0.085, nand[1] + 0.085, gap_high + 0.085)
+    d.box("li", nand[1] - 0.085, gap_high - 0.085, nand[1] + 0.085, hold_p + 0.1)
+    d.box("li", nand[1] - 0.085, gap_low - 0.085, nand[1] + 0.085, gap_high)
+    lq_pad = n_cols[2]
+    d.box("li", nand[1] - 0.085, gap_low - 0.085, lq_pad, gap_low + 0.085)
+    d.poly_contact(lq_pad, gap_low, upright=True)
+    # LQB: reset NAND drains joined at the upper level
+    d.box("li", lqb_n - 0.085, hold_n + 0.7, lqb_n + 0.085, gap_high + 0.085)
+    d.box("li", nand[3] - 0.085, gap_high - 0.085, lqb_n + 0.085, gap_high + 0.085)
+    d.box("li", nand[3] - 0.085, gap_high - 0.085, nand[3] + 0.085, hold_p + 0.1)
+    # NMOS VSS down to the tap
+    d.box("li", vss_n - 0.085, vss_y, vss_n + 0.085, hold_n + 0.2)
+
+    # output inverter: Q regions joined on the left, VSS to the track, gates by a spine
+    q_x = 0.99
+    d.box("li", q_x - 0.085, xon[0] - 0.085, q_x + 0.085, hold_p + 0.1)
+    d.box("li", xop[1] - 0.085, hold_top - 0.2, xop[1] + 0.085, hold_p + 0.1)
+    d.box("li", q_x - 0.085, hold_p + 0.015, xop[1] + 0.085, hold_p + 0.185)
+    for y in (xon[0], xon[2]):
+        d.box("li", q_x - 0.085, y - 0.085, 1.41, y + 0.085)
+    d.mcon(1.41, xon[1])
+    d.box("met1", TRACK["VSS"][0], xon[1] - 0.115, 1.41, xon[1] + 0.115)
+    d.via1(TRACK["VSS"][0], xon[1])
+    d.mcon(q_x, gap_low)
+    d.pin("met1", "Q", q_x - 0.145, gap_low - 0.2, q_x + 0.145, gap_low + 0.2)
+    spine = 1.825
+    d.box("poly", 1.7, xon_gates[0] - 0.09, spine + 0.075, xon_gates[1] + 0.09)
+    strap_y = hold_top + 0.34
+    d.box("poly", spine - 0.075, xon_gates[0] - 0.09, spine + 0.075, strap_y + 0.15)
+
+    # LQB strap over the PMOS row: output inverter gates, the spine, XSP2's gate, and a pad to
+    # the reset NAND's drain
+    for gx in (xop_gates[0], xop_gates[1], p_cols[1]):
+        d.box("poly", gx - 0.09, hold_top, gx + 0.09, strap_y + 0.15)
+    d.box("poly", xop_gates[0] - 0.09, strap_y, nand[3] + 0.165, strap_y + 0.15)
+    d.poly_contact(nand[3], strap_y + 0.135)
+    d.box("li", nand[3] - 0.085, hold_top - 0.2, nand[3] + 0.085, strap_y + 0.135)
+    # VDD straight up to the rail
+    for x in (xop[0], xop[2], nand[0], nand[2], nand[4]):
+        d.box("li", x - 0.085, hold_top - 0.2, x + 0.085, height)
+
+    # n-well: a band over the latch up to the buffers' PMOS, and a strip at the left edge up to
+    # the frame's well, so the well stays one piece around the NMOS rows of the logic
+    well_top = buf_p + 0.84 + 0.18
+    well_bottom = hold_n + 1.11 + 0.34
+    d.box("nwell", 0, latch_top + 0.34, PITCH, well_top)
+    d.box("nwell", 0, well_top - 0.1, 0.84, well_bottom + 0.1)
+
+    d.frame(("VSS", "nBL", "REF", "VDD"), well_bottom)
+    return d.cell
+
+
+DRAWERS = {"trovane_write_driver": draw_write_driver,
+           "trovane_sense_amp": draw_sense_amp}
 
 if __name__ == "__main__":
     main()
