@@ -369,7 +369,7 @@ def draw_sense_amp(layout):
     upper, upper_gates, _ = d.strip("p", 1.595, top_y, 1.0, [0.3, 0.3])
     reset_y = top_y - 0.2
     reset_l, sae_l, _ = d.strip("p", 0.3, reset_y, 0.5, [0.18, 0.18], vertical=True)
-    reset_r, sae_r, _ = d.strip("p", mirror(0.8), reset_y, 0.5, [0.18, 0.18], vertical=True)
+    d.strip("p", mirror(0.8), reset_y, 0.5, [0.18, 0.18], vertical=True)
     reset_x = (0.55, mirror(0.55))
     for gy in sae_l:
         d.box("poly", 0, gy - 0.09, 0.3, gy + 0.09)
@@ -378,9 +378,9 @@ def draw_sense_amp(layout):
         d.box("poly", x, tail_y - 0.37, x + 0.15, sae_l[1] + 0.09)
 
     # XN and XP climb beside the latch to the reset devices' lower regions
-    for x, rx in ((xn_x, reset_x[0]), (xp_x, reset_x[1])):
+    for x, device in ((xn_x, reset_x[0]), (xp_x, reset_x[1])):
         d.mcon(x, band, upright=True)
-        d.mcon(rx, reset_l[0])
+        d.mcon(device, reset_l[0])
         d.box("met1", x - 0.07, band - 0.115, x + 0.07, reset_l[0] + 0.115)
 
     # latch cross-coupling, laid out as two inverters
@@ -389,7 +389,8 @@ def draw_sense_amp(layout):
     outp_y, outn_y = latch_top + 0.365, latch_top + 0.785
     d.box("poly", left_gates[0] - 0.125, latch_top + 0.1, left_gates[1] + 0.125, latch_top + 0.465)
     d.box("poly", left_gates[1] - 0.125, latch_top + 0.1, upper_gates[0] + 0.15, top_y - 0.1)
-    d.box("poly", right_gates[0] - 0.125, latch_top + 0.1, right_gates[1] + 0.125, latch_top + 0.465)
+    d.box("poly", right_gates[0] - 0.125, latch_top + 0.1,
+          right_gates[1] + 0.125, latch_top + 0.465)
     d.box("poly", upper_gates[1] - 0.15, latch_top + 0.1, right_gates[0] + 0.125, top_y - 0.1)
     pad_l, pad_r = 2.05, mirror(2.05)
     d.poly_contact(pad_l, outp_y)
@@ -420,15 +421,13 @@ def draw_sense_amp(layout):
     # VDD over the latch PMOS row, from the VDD track
     d.box("li", upper[1] - 0.085, top_y + 0.3, upper[1] + 0.085, vdd_bus)
     for x, edge in ((reset_x[0], 0.13), (reset_x[1], mirror(0.13))):
-        d.box("li", min(x, edge) - 0.085, reset_l[1] - 0.085, max(x, edge) + 0.085, reset_l[1] + 0.085)
+        d.box("li", min(x, edge) - 0.085, reset_l[1] - 0.085,
+              max(x, edge) + 0.085, reset_l[1] + 0.085)
         d.box("li", edge - 0.085, reset_l[1] - 0.085, edge + 0.085, vdd_bus)
     d.box("li", 0.045, vdd_bus - 0.085, PITCH - 0.045, vdd_bus + 0.085)
     d.mcon(TRACK["VDD"][0], vdd_bus)
     d.via1(TRACK["VDD"][0], vdd_bus)
 
-    # Logic. The buffers sit in a PMOS row over the VDD bus and an NMOS row in a hole of the
-    # n-well above it; the hold latch's NMOS row shares a substrate tap with them, and its PMOS
-    # row is in the frame's well. A strip of n-well at the left edge joins the two wells.
     # buffers: two inverters a side in one strip, A on OUTN or OUTP, B on A's output
     buffers = {}
     for name, x0 in (("set", 1.22), ("reset", 2.72)):
@@ -436,8 +435,9 @@ def draw_sense_amp(layout):
         p_regions, p_gates, _ = d.strip("p", x0 - 0.015, buf_p, 0.84, [0.18, 0.18])
         buffers[name] = (n_regions, n_gates, p_regions, p_gates)
         for gn, gp in zip(n_gates, p_gates):
-            d.box("poly", min(gn - 0.075, gp - 0.09), buf_p + 0.94, max(gn + 0.075, gp + 0.09), buf_n - 0.1)
-        # VDD down to the bus, VSS up to the tap
+            d.box("poly", min(gn - 0.075, gp - 0.09), buf_p + 0.94,
+                  max(gn + 0.075, gp + 0.09), buf_n - 0.1)
+        # VDD down to the bus
         d.box("li", p_regions[1] - 0.085, vdd_bus, p_regions[1] + 0.085, buf_p + 0.4)
         # input pad low, second gate's pad high, the outputs' joins jogged outward
         a_pad, b_pad = n_gates[0] - 0.01, n_gates[1] + 0.025
@@ -454,12 +454,15 @@ def draw_sense_amp(layout):
         d.box("li", out_a - 0.085, pad_high - 0.085, b_pad, pad_high + 0.085)
         d.mcon(a_pad, pad_low, upright=True)
         buffers[name] += (a_pad, out_b)
-    # one implant area over the buffers and the latch PMOS above them, so no narrow gaps
+    # one p implant from the latch PMOS up over the buffers' PMOS, one n implant over their
+    # NMOS, so no narrow implant gaps
     d.box("psdm", 0.175, top_y + 0.5, mirror(0.175), buf_p + 0.84 + IMPLANT_ENCLOSURE)
     d.box("nsdm", 1.22 - IMPLANT_ENCLOSURE, buf_n - IMPLANT_ENCLOSURE, 3.83 + IMPLANT_ENCLOSURE,
           buf_n + 0.84 + IMPLANT_ENCLOSURE)
+    # OUTN and OUTP up from the XU drains to the buffers' first gates
     for drain, pad in ((upper[0], buffers["set"][4]), (upper[2], buffers["reset"][4])):
-        d.box("met1", min(drain, pad) - 0.07, pad_low - 0.145, max(drain, pad) + 0.07, pad_low + 0.145)
+        d.box("met1", min(drain, pad) - 0.07, pad_low - 0.145,
+              max(drain, pad) + 0.07, pad_low + 0.145)
         d.box("met1", drain - 0.07, top_y + 0.5, drain + 0.07, pad_low + 0.145)
 
     # substrate tap between the buffers' NMOS and the hold latch's NMOS, on the VSS track
@@ -498,10 +501,11 @@ def draw_sense_amp(layout):
     nand, p_cols, _ = d.strip("p", 2.08, hold_p, 0.84, [0.18] * 4)
     d.box("psdm", 1.5, hold_p - IMPLANT_ENCLOSURE, 2.2, hold_p + 0.84 + IMPLANT_ENCLOSURE)
     for gn, gp in zip(n_cols, p_cols):
-        d.box("poly", min(gn - 0.075, gp - 0.09), hold_n + 0.94, max(gn + 0.075, gp + 0.09), hold_p - 0.1)
+        d.box("poly", min(gn - 0.075, gp - 0.09), hold_n + 0.94,
+              max(gn + 0.075, gp + 0.09), hold_p - 0.1)
 
     # SETB and RSTB reach their NAND gates under the NMOS row, from the buffers' outputs
-    for (name, col) in (("set", n_cols[0]), ("reset", n_cols[3])):
+    for name, col in (("set", n_cols[0]), ("reset", n_cols[3])):
         line = buffers[name][5]
         d.box("poly", col - 0.075, hold_n - 0.3, col + 0.075, hold_n)
         d.poly_contact(col, hold_n - 0.275, upright=True)
