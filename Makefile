@@ -19,7 +19,7 @@ STIMULUS := build/stim/pattern_fast.txt build/stim/pattern_slow.txt \
     build/stim/drive_read_slow.txt
 KIT_BUFFER := build/extracted/sky130_fd_sc_hd__buf_2.spice
 
-.PHONY: all netlists stimulus test signoff pattern mc crossings core core-inputs drc lvs pex model flow clean
+.PHONY: all netlists stimulus test signoff pattern mc crossings core core-inputs core-plot drc lvs pex model flow clean
 
 all: netlists stimulus $(KIT_BUFFER) ctrl-spice core
 
@@ -57,6 +57,7 @@ test:
 	$(TEST_PYTHON) -m pytest -q tests
 
 signoff: all
+	$(SIGNOFF) run $(CORE_CONFIG) -j 5
 	$(SIGNOFF) run $(CONFIG) -j 5
 
 pattern: all
@@ -92,6 +93,10 @@ drc: core-inputs
 
 lvs: core-inputs
 	$(SIGNOFF) run $(CORE_CONFIG) --only lvs
+
+# the picture of the drawn column in the README
+core-plot: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/column_layout.png --width 220 --height 1200
 
 # extraction of every drawn cell, then the column's own read and read_access at CORNER
 pex: core-inputs all

@@ -121,8 +121,9 @@ in a read cycle fails the read.
 The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is on the
 pending list, so the macro is not signed off. The other tools are ngspice 45, Icarus Verilog 13,
-Yosys, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 and pytest. pytest comes from Debian's
-python3-pytest, which .ci/run installs when it is missing. The plots need Debian's
+Yosys, OpenSTA (`sta`), Magic, netgen, KLayout with its Python module, Python 3 and pytest. pytest
+comes from Debian's python3-pytest and the klayout module from the klayout package, which .ci/run
+installs when they are missing. The plots need Debian's
 python3-matplotlib, which CI does not use.
 
 ## Getting started
@@ -150,7 +151,10 @@ The whole of CI, with the sign-off at every corner, is `.ci/run`.
 | `make signoff` | `signoff run` on the configuration |
 | `make sta` | OpenSTA on the synthesised controller at ss_n40C_1v40 and ff_n40C_1v95, clock propagated, 5 % derate; fails below 0.1 ns of setup slack or 0 of hold |
 | `make crossings` | each block's shortest bench at the crossings of process, temperature and supply, logs in build/crossings/ |
-| `make core`, `drc`, `lvs`, `pex` | stop: the drawn column is not built yet |
+| `make core` | draws the column with layout/column.py and writes every leaf cell and the column (trovane_core) to build/gds |
+| `make drc`, `make lvs` | Magic's and the kit's KLayout DRC, and Magic with netgen LVS, on every drawn cell (`signoff run signoff/core.toml --only ...`) |
+| `make pex CORNER=tt` | extraction of every drawn cell, then core_read and read_access on the extracted cells at one corner |
+| `make core-plot` | doc/plots/column_layout.png from the drawn column |
 | `make model`, `make flow` | stop: the timed model and the controller's flow are not built yet |
 
 CORNER takes tt, ss, ff, sf and fs (or the full names ss_cold, ff_hot, sf_cold, fs_hot). An
@@ -185,10 +189,11 @@ before the next one at which `last` rises.
 
 | folder | contents |
 |---|---|
-| netlist/ | one SPICE subcircuit a block; the column and top level are typed out by scripts/gen_array.py |
+| netlist/ | one SPICE subcircuit a block; the column and top level are typed out by scripts/gen_array.py, and trovane_core is the drawn column |
+| layout/ | column.py, the klayout.db script that draws the column's leaf cells and stacks them |
 | rtl/ | the controller and its make fragment |
 | benches/ | ngspice decks and the Icarus sequencers that drive them |
 | scripts/ | generators and the make helpers |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (trovane.toml for the macro's rows, core.toml for the drawn column), the locked limits and the pending list |
 | doc/ | design review, design notes and failure notes |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
