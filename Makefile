@@ -96,7 +96,7 @@ lvs: core-inputs
 
 # the picture of the drawn column in the README
 core-plot: $(CORE_GDS)
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/column_layout.png --width 220 --height 1200
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/column_layout.png --turn --width 1200 --height 200
 
 # extraction of every drawn cell, then the column's own read and read_access at CORNER
 pex: core-inputs all

@@ -49,6 +49,44 @@ the instant SAE crosses 10 % of VDD, to at least 75 mV, five times the specifica
 on the sense amplifier's offset sigma. Each '1' read is measured right after a read of another row,
 with the other 15 cells of the column at 0.
 
+## Drawn column
+
+The column that the specification names is drawn by one klayout.db script, layout/column.py,
+under ordinary logic rules: the sense amplifier at the bottom, then the write driver, the REF
+dummy, the precharge with its VREF decoupling, and four cells. Every leaf cell is 4.6 um wide with
+its VSS rail on the lower edge and its VDD rail on the upper one, each over its tap, and the cells
+are stacked by abutment with every other one mirrored, so neighbours share a rail, a tap and the
+n-well. Five met2 tracks (VSS, BL, nBL, REF and VDD) run through the cells that need them. A track
+that only crosses a cell is a port of that cell all the same, so each extracted leaf carries its
+piece of the line.
+
+| cell | height (um) | what is drawn |
+|---|---|---|
+| trovane_sense_amp | 16.59 | input pair common-centroid (INN, INP, INP, INN) around one TAIL, cross-coupled pairs mirrored about the column's centre, buffers, hold latch and output inverter |
+| trovane_write_driver | 4.80 | two inverters, the BL stage's drains on the BL track |
+| trovane_ref_dummy | 5.24 | 15 off read ports and the replica stack on REF, each REF drain drawn like the cell's nBL drain, and the inverter that makes DIS |
+| trovane_precharge | 16.10 | the nBL precharge and the REF sampler as a matched pair over three fingers of VREF decoupling (8 um x 4 um of gate) |
+| trovane_bitcell | 3.30 | inverter B's stack with its cut devices, inverter A beside it, the read stack on nBL, and a stub on REF |
+
+REF runs through the cells beside nBL, and each cell gives it a met1 stub as long as nBL's, so
+both lines carry about 1.1 fF of wire a cell. Without them REF had 7 fF less than nBL over the
+column and took a larger step than nBL as precharge ended (doc/failures/read_margin-drawn-column.md).
+
+Every bench of signoff/trovane.toml simulates the five drawn cells as Magic extracts them from
+build/gds, capacitance only, through their layout keys. The column's nBL, REF and BL carry no
+estimated wire any more. The predecoders, row drivers and control drivers are not drawn and stay
+on the schematic, with the row, predecoded and control wires estimated at 0.12 fF per um on the
+drawn cell's 4.6 um x 3.3 um. signoff/core.toml checks the drawn cells and the column
+(trovane_core) with Magic's full DRC, the kit's KLayout deck, netgen LVS and extraction, and
+holds the extracted column, with twelve extracted cells as loads on its lines, to a write and
+read-back of a 1 and a 0 (core_read, at tt, ss_cold and ff_hot). Its planted fault leaves out
+the via from the write driver's BL drains to the BL track, and LVS must find the open.
+
+The picture (doc/plots/column_layout.png, from `make core-plot`) shows the column on its side,
+with the four cells at the left and the sense amplifier at the right.
+
+![drawn column](doc/plots/column_layout.png)
+
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads and with the kit's standard
