@@ -5,7 +5,8 @@ specification's ranges allow two more combinations that can break a block: slow 
 lowest supply of each mode, and fast and hot at the lowest supply, where the ff_hot corner runs at
 1.98 V. We ran each block's shortest bench once at each crossing, outside CI, with `make crossings`
 (scripts/run_crossings.py), on the schematic with the kit's cells extracted. The logs are in
-build/crossings/.
+build/crossings/. These runs were made before the column was drawn, with its cells on the
+schematic and estimated column wires, and have not been repeated on the extracted cells.
 
 | crossing | corner | supply moved |
 |---|---|---|
