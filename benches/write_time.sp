@@ -141,11 +141,6 @@ Rlbl15 LBL15 VSS 1k
 Rlnbl15 LNBL15 VDD 1k
 Rlref15 LREF15 VDD 1k
 
-* row wire, 15 columns of 4.6 um at 0.12 fF/um, lumped at the far end
-Cwl WL15 VSS 8.28f
-Cnwl nWL15 VSS 8.28f
-Crwl RWL15 VSS 8.28f
-
 * measured column at the far end
 XCOL D DOUT nBL REF BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 nWL0 nWL1 nWL2 nWL3 nWL4 nWL5 nWL6 nWL7 nWL8 nWL9 nWL10 nWL11 nWL12 nWL13 nWL14 nWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR PCH_B SAE VREF VDD VSS trovane_column
 

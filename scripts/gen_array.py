@@ -80,15 +80,9 @@ def top():
             f"XCOL{c} D{c} Q{c} nBL{c} REF{c} BL{c} {wl} {nwl} {rwl} RWLR PCH_B_L SAE_L VREF VDD VSS trovane_column"
         )
     lines.append("")
-    lines.append("* row wires across 16 columns")
-    for r in range(ROWS):
-        for net in ("WL", "nWL", "RWL"):
-            lines.append(cap(f"{net}{r}", f"{net}{r}", ROW_WIRE_FF))
-    lines.append(cap("RWLR", "RWLR", ROW_WIRE_FF))
-    lines.append("")
-    lines.append("* control and predecoded wires")
-    lines.append(cap("PCH", "PCH_B_L", ROW_WIRE_FF + COLUMN_WIRE_FF))
-    lines.append(cap("SAE", "SAE_L", ROW_WIRE_FF))
+    lines.append("* Lines along the row drivers, which are not drawn. The row lines, RWLR, SAE and PCH_B")
+    lines.append("* across the columns are drawn in the cells they cross.")
+    lines.append(cap("PCH", "PCH_B_L", COLUMN_WIRE_FF))
     lines.append(cap("WLE", "WLE_L", COLUMN_WIRE_FF))
     lines.append(cap("RWLE", "RWLE_L", COLUMN_WIRE_FF))
     for bank in ("PA", "PB"):

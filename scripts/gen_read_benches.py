@@ -186,18 +186,15 @@ XLS15 nBLP15 REFP15 SAE QL15 VDD 0 trovane_sense_amp
 CLN15 nBLP15 0 25f
 CLR15 REFP15 0 25f
 
-* row and control wires as the top level carries them
-CWL0 WL0 0 8.83f
-CNWL0 nWL0 0 8.83f
-CRWL0 RWL0 0 8.83f
+* Row 0, RWLR, PCH_B and SAE across the columns are drawn in the cells above. The lines of rows
+* 1 to 15 carry the estimate for the other columns' cells, which are left out, and PCH_B, WLE and
+* RWLE their run along the row drivers, as the top level does.
 CWLO WLO 0 8.83f
 CNWLO nWLO 0 8.83f
 CRWLO RWLO 0 8.83f
-CRWLR RWLR 0 8.83f
-CPCH PCH_B 0 14.98f
-CSAE SAE 0 8.83f
-CWLE WLE 0 6.14f
-CRWLE RWLE 0 6.14f
+CPCH PCH_B 0 6.34f
+CWLE WLE 0 6.34f
+CRWLE RWLE 0 6.34f
 
 .ic v(xcol.s0)={SUPPLY} v(xcol.sb0)=0
 .ic v(xcol.s1)=0 v(xcol.sb1)={SUPPLY}

@@ -25,7 +25,8 @@ def test_column_lines_carry_no_estimate_once_drawn():
     assert not re.search(r"^C\S+ (nBL|REF|BL) ", column, re.M)
     assert re.search(r"^CQ Q VSS 2\.00f$", column, re.M)
     top = gen_array.top()
-    assert re.search(r"^CWL7 WL7 VSS 8\.83f$", top, re.M)
+    assert not re.search(r"^C\S+ (n?WL|RWL)\d+ ", top, re.M)
+    assert re.search(r"^CPCH PCH_B_L VSS 6\.34f$", top, re.M)
 
 
 def test_replica_row_drives_the_ref_dummies_of_every_column():
@@ -34,7 +35,7 @@ def test_replica_row_drives_the_ref_dummies_of_every_column():
     assert replica == [("VSS", "VSS", "VSS", "RWLE_L", "PCH_B_L", "RWLR")]
     columns = re.findall(r"^XCOL\d+ .* RWL15 (\S+) PCH_B_L SAE_L VREF VDD VSS trovane_column$", top, re.M)
     assert columns == ["RWLR"] * 16
-    assert re.search(r"^CRWLR RWLR VSS 8\.83f$", top, re.M)
+    assert not re.search(r"^C\S+ RWLR ", top, re.M)
 
 
 def test_column_ref_dummy_follows_the_replica_row():
