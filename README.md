@@ -89,50 +89,60 @@ with the four cells at the left and the sense amplifier at the right.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and with the kit's standard
-cells extracted from their layout. No layout of the macro is drawn yet. The figures come from the
-clean-clone CI run of this revision (`signoff run signoff/trovane.toml`), whose report is
-build/signoff/trovane/report.json with its table spec/table.md.
+The figures below come from the clean-clone CI run of this revision (`signoff run` on
+signoff/core.toml and signoff/trovane.toml, reports in build/signoff/*/report.json with their
+spec/table.md). The five drawn cells (bitcell, precharge, REF dummy, write driver and sense
+amplifier) are simulated as Magic extracts them, capacitance only. The predecoders, row drivers
+and control drivers are still schematics with estimated wires, and the kit's standard cells are
+extracted from the kit's layout. Because some blocks are schematics, signoff prints the macro's
+rows as "on the schematic".
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read_access (ns) | at most 6 | 3.53 | 4.17 | 3.28 | 3.92 | 3.83 |
-| read_margin, FAST (mV, own row) | at least 75 | 104.7 | 110.3 | 113.0 | 104.8 | 107.9 |
-| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 108.9 | 122.2, early sense | 106.1 | no figure | 106.1 |
-| write_time (ns) | at most 1.5 | 0.237 | 0.339 | 0.192 | 0.317 | 0.291 |
-| hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 513 | 505 | 494 | 397 | 536 |
-| sa_offset, sigma (mV) | at most 15 | 8.0 | 7.3 | 8.7 | 7.3 | 8.1 |
-| idle_current (uA) | at most 15 | | | 2.30 | | |
-| power_fast (mW) | at most 0.5 | 0.491 | | | | |
+| read_access (ns) | at most 6 | 3.69 | 4.44 | 3.39 | 4.14 | 4.03 |
+| read_margin, FAST (mV, own row) | at least 75 | 92.8 | 94.2 | 89.0 | 94.9 | 93.9 |
+| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 95.6 | 96.9, early sense | 89.8 | no figure | 94.6 |
+| write_time (ns) | at most 1.5 | 0.311 | 0.432 | 0.252 | 0.393 | 0.389 |
+| hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 511 | 503 | 492 | 396 | 536 |
+| sa_offset, sigma (mV) | at most 15 | 9.7 | 8.8 | 10.2 | 8.8 | 9.6 |
+| idle_current (uA) | at most 15 | | | 2.38 | | |
+| power_fast (mW) | at most 0.5 | 0.542, missed | | | | |
 | ctrl_ticks, FAST at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 12, no figure | 0 | 7, no figure | 0 |
+| core_read, drawn column extracted (failing bits, signoff/core.toml) | 0 | 0 | 0 | 0 | | |
 
-ctrl_reset prints 0 unknown outputs, and the planted nWL-polarity fault fails write_time as it
-should.
+ctrl_reset prints 0 unknown outputs. The planted nWL-polarity fault fails write_time, and the
+planted layout fault (the write driver's BL via left out) fails LVS, as they should. The drawn
+column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS), and
+its Q follows SAE by 0.48 ns at tt, 0.74 ns at ss_cold and 0.36 ns at ff_hot in core_read.
 
-The '0' margin (REF minus nBL when SAE fires) is 1487 to 1830 mV in FAST, and the 16 samplers
-move VREF by 1.3 to 4.1 mV as PCH_B rises. The stretch row read_access_4ns is met at every corner
-but ss_cold, where read access is 4.17 ns.
+The '0' margin (REF minus nBL when SAE fires) is 1270 to 1579 mV in FAST, and the 16 samplers
+move VREF by 2.2 to 5.6 mV as PCH_B rises. The stretch row read_access_4ns is met at tt and ff_hot
+only; the drawn sense amplifier decides about 0.1 ns slower than its schematic at ss_cold.
 pattern_slow_1v30 is met at every corner on the macro with the controller's RTL. The transistor
 controller itself runs no SLOW cycle at 1.30 V at ss_cold and sf_cold, which no sky130_fd_sc_hd
 flip-flop can do at 400 MHz there.
 
-Two rows are unmet and stand in signoff/pending. The transistor controller loses its SLOW ticks at
+Three rows are unmet and stand in signoff/pending. power_fast is 0.542 mW at tt: the extracted
+wiring of the column's lines and of the sense amplifier adds about 51 uW to what the schematic's
+wire estimate gave (0.491 mW), and no fix has been tried yet
+(doc/failures/power_fast-drawn-column.md). The transistor controller loses its SLOW ticks at
 1.40 V at ss_cold and sf_cold (ctrl_ticks_slow): its log counts 12 and 7 edges off, and the row has
 no figure there because the second PCH_B edge never comes. OpenSTA (`make sta`) shows why: at
 ss_n40C_1v40 the setup slack is -1.18 ns, because rwle, wle, pch_b and sae still sit behind two or
-three gates. Because of it, read_slow gets no complete read at sf_cold, and at ss_cold its SAE
-rises 5.0 ns after the tick-0 edge instead of after 7.5 ns, so read_margin_slow has no valid
-figure at the two cold corners. The timed model, the controller's bench and flow and the drawn
-column are not built yet, and their rows stand in signoff/pending as well.
+three gates. Three design attempts are recorded in doc/failures (ctrl-one-gate-depth,
+ctrl-setup-ss-1v40, ctrl-setup-attempt3), and none fits within the plan's 15 free-clock
+flip-flops. Because of it, read_slow gets no complete read at sf_cold, and at ss_cold its SAE
+rises early, so read_margin_slow has no valid figure at the two cold corners. The timed model and
+the controller's bench and flow are not built yet, and their rows stand in signoff/pending as well.
 
 The crossings of the lowest supply of each mode with slow-cold and fast-hot process are in
 doc/crossings.md.
 
-The two plots show the cell at work on the schematic at tt, from `signoff sim` runs of this
-revision. In the write (doc/plots/write_time.png, from the write_time bench) the nodes NB and PB,
+The two plots show the cell at work at tt, from `signoff sim` runs made before the column was
+drawn, with every cell on its schematic; they have not been redrawn from the extracted cells. In the write (doc/plots/write_time.png, from the write_time bench) the nodes NB and PB,
 between inverter B and its cut devices, float while WL is high, so BL sets Q through the
 transmission gate with nothing to fight. In the read (doc/plots/read_access.png, from the
 read_access bench) nBL falls for a '0' while the cell's Q and QB move by less than 1 mV, and REF
