@@ -132,6 +132,9 @@ revision at the corner named, unless the row says otherwise.
        ss_cold and sf_cold (clean-clone CI run), where ``rwle`` and ``wle`` fall a tick late, ``sae`` rises a tick late and
        ``pch_b`` stays high. Row ctrl_ticks_slow is pending. At vdd_slow = 1.30 V the controller
        runs no SLOW cycle at ss_cold and sf_cold and keeps its ticks at the other three corners.
+       A third structure (FAST phase decodes on the outputs, SLOW output registers) needed 17
+       free-clock flip-flops and 0.515 mW and still left -2.16 ns at ss_n40C_1v40
+       (doc/failures/ctrl-setup-attempt3.md), so three attempts are recorded.
    * - L2
      - The '1' margin at the sense instant was 58 mV at tt and 46 mV at ff_hot. The 16 REF samplers
        bumped VREF through the bench's 500 ohm source when PCH_B rose (16 mV lost at tt), and the
