@@ -85,8 +85,8 @@ $(CORE_GDS): layout/column.py
 
 core-inputs:
 	@test -f $(CORE_GDS) || { echo "make $(MAKECMDGOALS): $(CORE_GDS) is missing, run make core first" >&2; exit 1; }
-	@for cell in netlist/trovane_core.spice $(CORE_CONFIG); do \
-	    test -f $$cell || { echo "make $(MAKECMDGOALS): $$cell is missing" >&2; exit 1; }; done
+	@for file in netlist/trovane_core.spice $(CORE_CONFIG); do \
+	    test -f $$file || { echo "make $(MAKECMDGOALS): $$file is missing" >&2; exit 1; }; done
 
 drc: core-inputs
 	$(SIGNOFF) run $(CORE_CONFIG) --only drc
@@ -99,7 +99,7 @@ core-plot: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/column_layout.png --turn --width 1200 --height 200
 
 # extraction of every drawn cell, then the column's own read and read_access at CORNER
-pex: core-inputs all
+pex: all core-inputs
 	$(SIGNOFF) run $(CORE_CONFIG) --only pex
 	$(SIGNOFF) sim $(CORE_CONFIG) core_read --corner $(CORNER) --out build/pex/core_read_$(CORNER)
 	$(SIGNOFF) sim $(CONFIG) read_access --corner $(CORNER) --out build/pex/read_access_$(CORNER)

@@ -41,7 +41,6 @@ class Drawing:
     def __init__(self, layout, name, height):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.name = name
         self.height = height
         self.transposed = False
 
@@ -95,12 +94,6 @@ class Drawing:
         self.box("met1", x - half - 0.085, y - half - 0.055, x + half + 0.085, y + half + 0.055)
         self.box("met2", x - half - 0.055, y - half - 0.085, x + half + 0.055, y + half + 0.085)
 
-    def via2(self, x, y):
-        half = 0.1
-        self.box("via2", x - half, y - half, x + half, y + half)
-        self.box("met2", x - half - 0.04, y - half - 0.085, x + half + 0.04, y + half + 0.085)
-        self.box("met3", x - half - 0.065, y - half - 0.065, x + half + 0.065, y + half + 0.065)
-
     def poly_contact(self, x, y, upright=False):
         """Poly pad with licon, npc and li1, centred at (x, y); the pad is 0.33 wide, 0.27 high.
 
@@ -142,12 +135,10 @@ class Drawing:
         region_x, gate_x = [], []
         for index in range(regions):
             if contacts[index]:
-                end = index in (0, regions - 1)
                 inner = gap if index > 0 else 0.04
                 outer = gap if index < regions - 1 else 0.04
                 region_x.append(x + inner + CONTACT / 2)
                 x += inner + CONTACT + outer
-                del end
             else:
                 region_x.append(x + 0.105)
                 x += 0.21
