@@ -30,15 +30,16 @@ to 1.98 V), chosen by the SPD pin.
 ## Read path
 
 A read precharges nBL to VDD while PCH_B is low, and at the same time samples VREF onto the
-column's own REF node through a matched PMOS. When PCH_B rises, both nodes float on the same
-load, and the selected read port discharges nBL for a '0'. The sense amplifier fires as SAE rises
-and compares nBL with REF. Its kick, about 250 mV on each input, is common mode because REF carries
-nBL's load. Two details keep REF following nBL's edges so that the 100 mV of the reference stays
-intact until SAE fires:
+column's own REF node through a matched PMOS. When PCH_B rises, both nodes float on about the
+same load, and the selected read port discharges nBL for a '0'. The sense amplifier fires as SAE rises
+and compares nBL with REF. Its kick, about 250 mV on each input in schematic runs before the column
+was drawn, is common mode because REF carries nBL's load. Two details keep REF following nBL's
+edges so that the 100 mV of the reference stays intact until SAE fires:
 
 - VREF is decoupled inside the macro. Every precharge block carries 32 um2 of NMOS gate on VREF,
   about 4 pF over the macro, so the charge that the 16 samplers push into VREF as PCH_B rises
-  moves it by only 1 to 4 mV. The benches feed VREF from a 500 ohm source.
+  moves it by only 2.2 to 5.6 mV (read_access in the clean-clone CI run, drawn cells extracted).
+  The benches feed VREF from a 500 ohm source.
 - A replica row driver, always selected and never writing, drives a dummy read wordline (RWLR)
   across the columns. Each REF dummy has one read stack on RWLR beside 15 off ports, so REF sees
   the same RWL edge, the same charge sharing with an empty RD node, and the same 16 read ports as
@@ -120,7 +121,8 @@ its Q follows SAE by 0.48 ns at tt, 0.74 ns at ss_cold and 0.36 ns at ff_hot in 
 
 The '0' margin (REF minus nBL when SAE fires) is 1270 to 1579 mV in FAST, and the 16 samplers
 move VREF by 2.2 to 5.6 mV as PCH_B rises. The stretch row read_access_4ns is met at tt and ff_hot
-only; the drawn sense amplifier decides about 0.1 ns slower than its schematic at ss_cold.
+only; the drawn sense amplifier decides in 0.76 ns at ss_cold against its schematic's 0.62 ns
+(sa_decide, `signoff sim` with the sense amplifier extracted, outside CI).
 pattern_slow_1v30 is met at every corner on the macro with the controller's RTL. The transistor
 controller itself runs no SLOW cycle at 1.30 V at ss_cold and sf_cold, which no sky130_fd_sc_hd
 flip-flop can do at 400 MHz there.
