@@ -22,7 +22,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - blocks power_fast
      - About ten flip-flops on the free clock; SLOW's divide by five and the tick-0 samples behind a
        dlclkp clock gate.
-     - power bench, controller as extracted kit cells: 0.491 mW at tt on the schematic column (the controller 0.341 mW, the macro 0.149 mW). With the drawn cells extracted the clean-clone CI run gives 0.542 mW (macro 0.201 mW), 0 errors in its own reads, so power_fast is missed and pending (doc/failures/power_fast-drawn-column.md). The controller has 15 flip-flops on the free clock, the most that the row allows at about 23 uW each.
+     - power bench, controller as extracted kit cells: 0.491 mW at tt on the schematic column (the controller 0.341 mW, the macro 0.149 mW). With the drawn cells extracted the clean-clone CI run of the previous revision gave 0.542 mW (macro 0.201 mW). Three attempts followed (doc/failures/power_fast-drawn-column.md). The reset pair now runs behind its own clock gate, which leaves 13 flip-flops on the free clock, and ``signoff sim`` of the power bench at tt gives 0.518 mW (macro 0.201 mW, controller 0.318 mW, 0 errors in its own reads). Halving the sense amplifier's latch NMOS or its input pair saves 10 to 13 uW but raises the offset sigma to 12.7 to 13.3 mV at ff_hot, so neither is kept. power_fast stays missed and pending, and its analysis asks for a decision at review.
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
@@ -48,7 +48,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - stuck state
      - Reset asserted at once, released through two flip-flops; every illegal counter state returns
        to idle within one cycle.
-     - ctrl_reset (Icarus, 32 resets released at every phase, 4,539 edges checked) prints 0 unknown outputs. A buf_1 now drives the release, so it clears the removal window (hold 0.183 ns at ss_n40C_1v40 in ``make sta``). The illegal-state cases of the self-checking ctrl_bench are not built yet.
+     - ctrl_reset (Icarus, 32 resets released at every phase, 4,539 edges checked) prints 0 unknown outputs. The reset pair runs behind its own clock gate and a buf_2 drives the release, so ``make sta`` gives removal slack of 0.539 ns at ss_n40C_1v40 and 0.201 ns at ff_n40C_1v95, and recovery slack of 0.677 ns at ss_n40C_1v40. The illegal-state cases of the self-checking ctrl_bench are not built yet.
    * - 6
      - At ss_n40C_1v28 no sky130_fd_sc_hd flip-flop meets a 2.5 ns tick, so SLOW at 1.30 V can't
        run from this controller.

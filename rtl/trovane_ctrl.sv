@@ -18,11 +18,14 @@ module trovane_ctrl (
 );
 
     // Reset release
-    // A buffer drives the release to the other registers, which also keeps it clear
-    // of their removal window at ss_n40C_1v40.
-    logic rst_meta, rst_release_n, rst_sync_n;
+    // The release pair has its own clock gate, which shuts once the release has
+    // passed, so the pair takes no clock power in operation. A buffer drives the
+    // release to the other registers.
+    logic rst_meta, rst_release_n, rst_sync_n, reset_clk;
 
-    always_ff @(posedge clk or negedge rst_n)
+    sky130_fd_sc_hd__dlclkp_1 reset_gate (.CLK(clk), .GATE(~rst_release_n), .GCLK(reset_clk));
+
+    always_ff @(posedge reset_clk or negedge rst_n)
         if (!rst_n) begin
             rst_meta      <= 1'b0;
             rst_release_n <= 1'b0;
@@ -31,7 +34,7 @@ module trovane_ctrl (
             rst_release_n <= rst_meta;
         end
 
-    sky130_fd_sc_hd__buf_1 rst_buffer (.A(rst_release_n), .X(rst_sync_n));
+    sky130_fd_sc_hd__buf_2 rst_buffer (.A(rst_release_n), .X(rst_sync_n));
 
     // Phase counter
     // Bit 1 is kept inverted and the loop closes through Q_N pins, so only the

@@ -109,7 +109,7 @@ rows as "on the schematic".
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 511 | 503 | 492 | 396 | 536 |
 | sa_offset, sigma (mV) | at most 15 | 9.7 | 8.8 | 10.2 | 8.8 | 9.6 |
 | idle_current (uA) | at most 15 | | | 2.38 | | |
-| power_fast (mW) | at most 0.5 | 0.542, missed | | | | |
+| power_fast (mW) | at most 0.5 | 0.518, missed | | | | |
 | ctrl_ticks, FAST at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 12, no figure | 0 | 7, no figure | 0 |
 | core_read, drawn column extracted (failing bits, signoff/core.toml) | 0 | 0 | 0 | 0 | | |
@@ -127,10 +127,15 @@ pattern_slow_1v30 is met at every corner on the macro with the controller's RTL.
 controller itself runs no SLOW cycle at 1.30 V at ss_cold and sf_cold, which no sky130_fd_sc_hd
 flip-flop can do at 400 MHz there.
 
-Three rows are unmet and stand in signoff/pending. power_fast is 0.542 mW at tt: the extracted
-wiring of the column's lines and of the sense amplifier adds about 51 uW to what the schematic's
-wire estimate gave (0.491 mW), and no fix has been tried yet
-(doc/failures/power_fast-drawn-column.md). The transistor controller loses its SLOW ticks at
+Three rows are unmet and stand in signoff/pending. power_fast is 0.518 mW at tt (macro 0.201 mW,
+controller 0.318 mW). The extracted wiring of the column's lines and of the sense amplifier took
+the macro 51 uW over what the schematic's wire estimate gave. Three attempts are recorded
+(doc/failures/power_fast-drawn-column.md and the notes it lists). Moving the reset pair behind a
+clock gate of its own took 24 uW out of the controller and is kept. Halving the sense amplifier's
+latch NMOS or its input pair saves 10 to 13 uW but raises its offset sigma to about 13 mV at
+ff_hot on the schematic, so neither is kept. The sense amplifiers take 83 uW and the controller's
+thirteen free-clock flip-flops most of its 0.318 mW, so the row needs a decision at review on the
+offset budget or the controller. The transistor controller loses its SLOW ticks at
 1.40 V at ss_cold and sf_cold (ctrl_ticks_slow): its log counts 12 and 7 edges off, and the row has
 no figure there because the second PCH_B edge never comes. OpenSTA (`make sta`) shows why: at
 ss_n40C_1v40 the setup slack is -1.18 ns, because rwle, wle, pch_b and sae still sit behind two or

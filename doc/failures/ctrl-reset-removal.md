@@ -18,3 +18,7 @@ A buf_1 now drives the release. Both gates are shut while reset is released (`la
 `slow` are held at 0 by the same reset), so the removal check to the gated registers is
 dropped with that reason in scripts/sta_ctrl.tcl. Hold is then 0.183 ns at ss_n40C_1v40 and
 0.149 ns at ff_n40C_1v95.
+
+The reset pair later moved behind a clock gate of its own and the buffer became a buf_2
+(doc/failures/power_fast-reset-pair-gate.md). The gate delays the release, so removal is
+0.539 ns at ss_n40C_1v40 and 0.201 ns at ff_n40C_1v95 with the faster buffer.

@@ -104,7 +104,8 @@ The current netlist also has a recovery check under the bar. The reset release r
 reset pins 2.587 ns after the clock through the buf_1 that drives twelve of them, which leaves
 0.028 ns at ss_n40C_1v40 against the 0.1 ns that `make sta` asks of its worst max slack. The
 setup figure hides it today. A fix with as many reset pins, or more, needs a stronger or
-split release driver.
+split release driver. A buf_2 now drives the release (doc/failures/power_fast-reset-pair-gate.md),
+and the recovery slack is 0.677 ns.
 
 ## Fix
 
