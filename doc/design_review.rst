@@ -22,7 +22,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - blocks power_fast
      - About ten flip-flops on the free clock; SLOW's divide by five and the tick-0 samples behind a
        dlclkp clock gate.
-     - power bench, controller as extracted kit cells: 0.491 mW at tt on the schematic column (the controller 0.341 mW, the macro 0.149 mW). With the drawn cells extracted the clean-clone CI run of the previous revision gave 0.542 mW (macro 0.201 mW). Three attempts followed (doc/failures/power_fast-drawn-column.md). The reset pair now runs behind its own clock gate, which leaves 13 flip-flops on the free clock, and ``signoff sim`` of the power bench at tt gives 0.518 mW (macro 0.201 mW, controller 0.318 mW, 0 errors in its own reads). Halving the sense amplifier's latch NMOS or its input pair saves 10 to 13 uW but raises the offset sigma to 12.7 to 13.3 mV at ff_hot, so neither is kept. power_fast stays missed and pending, and its analysis asks for a decision at review.
+     - power bench, controller as extracted kit cells: 0.491 mW at tt on the schematic column (the controller 0.341 mW, the macro 0.149 mW). With the drawn cells extracted the clean-clone CI run of the previous revision gave 0.542 mW (macro 0.201 mW). Three attempts followed (doc/failures/power_fast-drawn-column.md). The reset pair now runs behind its own clock gate, which leaves 13 flip-flops on the free clock, and the clean-clone CI run of this revision gives 0.518 mW (macro 0.201 mW, controller 0.318 mW, 0 errors in its own reads). Halving the sense amplifier's latch NMOS or its input pair saves 10 to 13 uW but raises the offset sigma to 12.7 to 13.3 mV at ff_hot, so neither is kept. power_fast stays missed and pending, and its analysis asks for a decision at review.
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
@@ -148,9 +148,10 @@ revision at the corner named, unless the row says otherwise.
        of another row: 104.7 mV at tt, 110.3 at ss_cold, 113.0 at ff_hot, 104.8 at sf_cold and
        107.9 at fs_hot. VREF moves by 1.3 to 4.1 mV as PCH_B rises. read_slow prints 108.9 mV at
        tt, 106.1 at ff_hot and 106.1 at fs_hot (clean-clone CI run, schematic). With the drawn
-       cells extracted the next clean-clone CI run gives read_margin 92.8, 94.2, 89.0, 94.9 and
-       93.9 mV and read_slow 95.6, 89.8 and 94.6 mV at tt, ff_hot and fs_hot, after REF was given
-       nBL's wire in each cell (doc/failures/read_margin-drawn-column.md). At sf_cold read_slow
+       cells extracted, and REF given nBL's wire in each cell
+       (doc/failures/read_margin-drawn-column.md), the latest clean-clone CI run gives read_margin
+       93.0, 94.4, 91.1, 94.8 and 93.9 mV and read_slow 95.6, 91.0 and 94.6 mV at tt, ff_hot and
+       fs_hot. At sf_cold read_slow
        gets no complete read from the transistor controller (L1), and at ss_cold SAE rises early,
        so read_margin_slow is pending there.
    * - L3

@@ -102,9 +102,9 @@ rows as "on the schematic".
 |---|---|---|---|---|---|---|
 | pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read_access (ns) | at most 6 | 3.69 | 4.44 | 3.39 | 4.14 | 4.03 |
-| read_margin, FAST (mV, own row) | at least 75 | 92.8 | 94.2 | 89.0 | 94.9 | 93.9 |
-| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 95.6 | 96.9, early sense | 89.8 | no figure | 94.6 |
+| read_access (ns) | at most 6 | 3.69 | 4.44 | 3.38 | 4.14 | 4.03 |
+| read_margin, FAST (mV, own row) | at least 75 | 93.0 | 94.4 | 91.1 | 94.8 | 93.9 |
+| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 95.6 | 96.8, early sense | 91.0 | no figure | 94.6 |
 | write_time (ns) | at most 1.5 | 0.311 | 0.432 | 0.252 | 0.393 | 0.389 |
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 511 | 503 | 492 | 396 | 536 |
 | sa_offset, sigma (mV) | at most 15 | 9.7 | 8.8 | 10.2 | 8.8 | 9.6 |
@@ -119,7 +119,7 @@ planted layout fault (the write driver's BL via left out) fails LVS, as they sho
 column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS), and
 its Q follows SAE by 0.48 ns at tt, 0.74 ns at ss_cold and 0.36 ns at ff_hot in core_read.
 
-The '0' margin (REF minus nBL when SAE fires) is 1270 to 1579 mV in FAST, and the 16 samplers
+The '0' margin (REF minus nBL when SAE fires) is 1270 to 1576 mV in FAST, and the 16 samplers
 move VREF by 2.2 to 5.6 mV as PCH_B rises. The stretch row read_access_4ns is met at tt and ff_hot
 only; the drawn sense amplifier decides in 0.76 ns at ss_cold against its schematic's 0.62 ns
 (sa_decide, `signoff sim` with the sense amplifier extracted, outside CI).
