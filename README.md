@@ -76,8 +76,9 @@ column and took a larger step than nBL as precharge ended (doc/failures/read_mar
 Every bench of signoff/trovane.toml simulates the five drawn cells as Magic extracts them from
 build/gds, capacitance only, through their layout keys. The column's nBL, REF and BL carry no
 estimated wire any more. The predecoders, row drivers and control drivers are not drawn and stay
-on the schematic, with the row, predecoded and control wires estimated at 0.12 fF per um on the
-drawn cell's 4.6 um x 3.3 um. signoff/core.toml checks the drawn cells and the column
+on the schematic. The predecoded lines and the control enables that run along the row drivers are
+estimated at 0.12 fF per um over sixteen 3.3 um cells, and the row lines, RWLR, SAE and PCH_B
+carry the wire of the drawn cells they cross. signoff/core.toml checks the drawn cells and the column
 (trovane_core) with Magic's full DRC, the kit's KLayout deck, netgen LVS and extraction, and
 holds the extracted column, with twelve extracted cells as loads on its lines, to a write and
 read-back of a 1 and a 0 (core_read, at tt, ss_cold and ff_hot). Its planted fault leaves out
@@ -133,9 +134,10 @@ the macro 51 uW over what the schematic's wire estimate gave. Three attempts are
 (doc/failures/power_fast-drawn-column.md and the notes it lists). Moving the reset pair behind a
 clock gate of its own took 24 uW out of the controller and is kept. Halving the sense amplifier's
 latch NMOS or its input pair saves 10 to 13 uW but raises its offset sigma to about 13 mV at
-ff_hot on the schematic, so neither is kept. The sense amplifiers take 83 uW and the controller's
-thirteen free-clock flip-flops most of its 0.318 mW, so the row needs a decision at review on the
-offset budget or the controller. The transistor controller loses its SLOW ticks at
+ff_hot on the schematic, so neither is kept. In a copy of the power bench with one supply per kind
+of block (tt, drawn cells extracted, run outside CI on the revision before the reset gate), the 16
+sense amplifiers took 83 uW, and the controller's free-clock flip-flops take most of its 0.318 mW,
+so the row needs a decision at review on the offset budget or the controller. The transistor controller loses its SLOW ticks at
 1.40 V at ss_cold and sf_cold (ctrl_ticks_slow): its log counts 12 and 7 edges off, and the row has
 no figure there because the second PCH_B edge never comes. OpenSTA (`make sta`) shows why: at
 ss_n40C_1v40 the setup slack is -1.18 ns, because rwle, wle, pch_b and sae still sit behind two or
