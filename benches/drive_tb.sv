@@ -11,7 +11,7 @@
 // the word it expects, and chk marks the last tick of each read cycle, when the bench
 // samples Q against exp and addr.
 
-// The SLOW read runs the READ_ACCESS sequence, with A and D moved on SLOW tick 10
+// The SLOW read runs the READ_ACCESS sequence, with A and D moved on SLOW tick 15
 `ifdef READ_SLOW
 `define READ_ACCESS
 `endif
@@ -32,7 +32,7 @@ module trovane_drive_tb (
 );
 
 `ifdef READ_SLOW
-  localparam int MOVE_TICK = 10;
+  localparam int MOVE_TICK = 15;
 `else
   localparam int MOVE_TICK = 3;
 `endif
@@ -187,11 +187,11 @@ module trovane_drive_stim;
 `ifdef READ_SLOW
   localparam realtime STOP = 700ns;
 `elsif READ_ACCESS
-  localparam realtime STOP = 160ns;
+  localparam realtime STOP = 260ns;
 `elsif IDLE
   localparam realtime STOP = 600ns;
 `else
-  localparam realtime STOP = 520ns;
+  localparam realtime STOP = 620ns;
 `endif
 
   trovane_stim_file #(.WIDTH(WIDTH), .STOP(STOP)) writer (.row(row));

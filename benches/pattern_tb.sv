@@ -3,7 +3,7 @@
 // Pattern sequencer for the whole-macro benches. It runs the controller's RTL
 // on its own 400 MHz clock and drives A, D, EN and WE from the controller's
 // cycle-end marker, moving them on the first tick that the cycle allows (FAST
-// tick 3, SLOW tick 10). A checkerboard is written to every row under test;
+// tick 3, SLOW tick 15). A checkerboard is written to every row under test;
 // then each row is read and its inverse written before the next row is
 // touched, so an address that aliases an earlier row reads back the wrong
 // word; then every inverse is read. chk marks the last tick of each read
@@ -26,7 +26,7 @@ module trovane_pattern_tb (
 
 `ifdef SLOW
   localparam logic SPD = 1'b0;
-  localparam int MOVE_TICK = 10;
+  localparam int MOVE_TICK = 15;
   localparam int NROWS = 4;
 `else
   localparam logic SPD = 1'b1;
@@ -155,7 +155,7 @@ module trovane_pattern_stim;
 `ifdef SLOW
   localparam realtime STOP = 2000ns;
 `else
-  localparam realtime STOP = 1400ns;
+  localparam realtime STOP = 1500ns;
 `endif
 
   trovane_stim_file #(.WIDTH(46), .STOP(STOP)) writer (.row(row));

@@ -1,9 +1,9 @@
-// Trovane timing controller. A Johnson counter on the free-running 400 MHz clock
-// splits each cycle into 2.5 ns ticks, and registered outputs switch on the ticks of
-// an 8-tick FAST or 40-tick SLOW cycle. EN, WE and SPD are sampled at the edge at which
-// `last` rises, and a gated register keeps the mode from tick 0 to the end of the cycle.
-// SLOW counts its five blocks of eight ticks behind a second clock gate, which opens one
-// tick before each block ends.
+// Trovane timing controller. A sequencer steps through eight states, each one tick of the
+// 400 MHz clock in FAST and five ticks in SLOW, and the outputs are windows of its state.
+// In SLOW a divide-by-five prescaler on the free clock opens the sequencer's clock gate once
+// every five ticks, so only the prescaler and the gate's enable have to close within one tick
+// at 1.40 V. EN, WE and SPD are sampled at the edge at which `last` rises, and the mode takes
+// the SPD sample at tick 0, so every cycle is exactly 8 or 40 ticks.
 module trovane_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -19,8 +19,7 @@ module trovane_ctrl (
 
     // Reset release
     // The release pair has its own clock gate, which shuts once the release has
-    // passed, so the pair takes no clock power in operation. A buffer drives the
-    // release to the other registers.
+    // passed, so the pair takes no clock power in operation.
     logic rst_meta, rst_release_n, rst_sync_n, reset_clk;
 
     sky130_fd_sc_hd__dlclkp_1 reset_gate (.CLK(clk), .GATE(~rst_release_n), .GCLK(reset_clk));
@@ -36,92 +35,116 @@ module trovane_ctrl (
 
     sky130_fd_sc_hd__buf_2 rst_buffer (.A(rst_release_n), .X(rst_sync_n));
 
-    // Phase counter
-    // Bit 1 is kept inverted and the loop closes through Q_N pins, so only the
-    // correction gate sits in it. Bits 0 and 1 have no reset pin and settle within two
-    // edges while reset holds bits 2 and 3 at 0. The gate brings every illegal state
-    // into the main cycle within five ticks.
-    logic j0, j0_n, j1_n, j1, j2, j3, j0_next;
+    // Prescaler
+    // Steps 000, 001, 011, 110, 100 through one nor2; 010, 101 and 111 fall back into
+    // that loop within two ticks. Reset and FAST hold it at 000, which is its state in
+    // the tick at which the sequencer moves, so a SLOW cycle after a change of mode or
+    // a reset starts on the prescaler's first tick.
+    logic fast, prescale_run_n;
+    logic [2:0] prescale;
+    logic prescale_next0;
 
-    sky130_fd_sc_hd__a21oi_1 j0_gate (.A1(j1_n), .A2(j2), .B1(j3), .Y(j0_next));
-    sky130_fd_sc_hd__dfxbp_1 j0_reg (.CLK(clk), .D(j0_next), .Q(j0), .Q_N(j0_n));
-    sky130_fd_sc_hd__dfxbp_1 j1_reg (.CLK(clk), .D(j0_n), .Q(j1_n), .Q_N(j1));
-    sky130_fd_sc_hd__dfrtp_1 j2_reg (.CLK(clk), .D(j1), .RESET_B(rst_sync_n), .Q(j2));
-    sky130_fd_sc_hd__dfrtp_1 j3_reg (.CLK(clk), .D(j2), .RESET_B(rst_sync_n), .Q(j3));
+    sky130_fd_sc_hd__and2b_1 prescale_hold (.A_N(fast), .B(rst_release_n), .X(prescale_run_n));
+    sky130_fd_sc_hd__nor2_1 prescale_gate (.A(prescale[1]), .B(prescale[2]), .Y(prescale_next0));
+    sky130_fd_sc_hd__dfrtp_1 prescale0_reg (.CLK(clk), .D(prescale_next0), .RESET_B(prescale_run_n), .Q(prescale[0]));
+    sky130_fd_sc_hd__dfrtp_1 prescale1_reg (.CLK(clk), .D(prescale[0]), .RESET_B(prescale_run_n), .Q(prescale[1]));
+    sky130_fd_sc_hd__dfrtp_1 prescale2_reg (.CLK(clk), .D(prescale[1]), .RESET_B(prescale_run_n), .Q(prescale[2]));
 
-    wire phase0  = ~j3 & ~j0;
-    wire phase1  = j0 & j1_n;
-    wire phase6  = j2 & j1_n;
-    wire phase7  = j3 & ~j2;
+    // Last-tick marker and sequencer clock gate
+    // marker_n is low in the prescaler's last tick (state 100, registered from 110).
+    // It needs no reset, because the held prescaler sets it high within one edge, so
+    // the gate stays shut from the release to the prescaler's first marker.
+    logic marker_d, marker_n, step_enable, step_clk;
+
+    sky130_fd_sc_hd__nand2_1 marker_gate (.A(prescale[2]), .B(prescale[1]), .Y(marker_d));
+    sky130_fd_sc_hd__dfxtp_1 marker_reg (.CLK(clk), .D(marker_d), .Q(marker_n));
+    sky130_fd_sc_hd__nand2b_1 step_gate (.A_N(fast), .B(marker_n), .Y(step_enable));
+    sky130_fd_sc_hd__dlclkp_2 step_clock_gate (.CLK(clk), .GATE(step_enable), .GCLK(step_clk));
+
+    // Sequencer state, Gray coded
+    // State 7 is 000, the reset state, and one bit changes at every step. The
+    // registers give the inverted bits too, for the window decodes below.
+    logic [2:0] state, state_n, state_next;
+
+    // The next state and the decodes read bit 0 inverted, which keeps the load on
+    // bit 0 to the three windows
+    wire [2:0] state_read = {state[2:1], ~state_n[0]};
+
+    always_comb
+        case (state_read)
+            3'b000:  state_next = 3'b001;
+            3'b001:  state_next = 3'b011;
+            3'b011:  state_next = 3'b010;
+            3'b010:  state_next = 3'b110;
+            3'b110:  state_next = 3'b111;
+            3'b111:  state_next = 3'b101;
+            3'b101:  state_next = 3'b100;
+            default: state_next = 3'b000;
+        endcase
+
+    sky130_fd_sc_hd__dfrbp_1 state0_reg (.CLK(step_clk), .D(state_next[0]), .RESET_B(rst_sync_n),
+                                         .Q(state[0]), .Q_N(state_n[0]));
+    sky130_fd_sc_hd__dfrbp_1 state1_reg (.CLK(step_clk), .D(state_next[1]), .RESET_B(rst_sync_n),
+                                         .Q(state[1]), .Q_N(state_n[1]));
+    sky130_fd_sc_hd__dfrbp_1 state2_reg (.CLK(step_clk), .D(state_next[2]), .RESET_B(rst_sync_n),
+                                         .Q(state[2]), .Q_N(state_n[2]));
+
+    wire state6 = state[2] & ~state[1] & state_n[0];
 
     // Input samples
-    // These follow the pins on every edge. Only the copy taken at the edge at which
-    // `last` rises is used, during the last tick and by the cycle registers.
-    logic en_sample, we_sample, spd_sample;
+    // Taken behind a second gate at the step into state 7, so they clock once a cycle.
+    logic sample_clk, en_sample, we_sample, spd_sample;
 
-    always_ff @(posedge clk) begin
-        en_sample  <= en;
-        we_sample  <= we;
-        spd_sample <= spd;
-    end
+    sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(step_clk), .GATE(state6), .GCLK(sample_clk));
 
-    wire read_start  = last & en_sample & ~we_sample;
-    wire write_start = last & en_sample & we_sample;
-
-    // Cycle register
-    // The gate opens in the last tick, so the mode is stored at tick 0 and read from
-    // tick 1 on. Tick-0 decisions use the samples, the outputs and fast_read instead.
-    logic cycle_clk, slow;
-
-    sky130_fd_sc_hd__dlclkp_1 cycle_gate (.CLK(clk), .GATE(last), .GCLK(cycle_clk));
-
-    always_ff @(posedge cycle_clk or negedge rst_sync_n)
-        if (!rst_sync_n)
-            slow <= 1'b0;
-        else
-            slow <= ~spd_sample;
-
-    // Block counter
-    // In SLOW the gate opens in phase 6, so the count moves at the edge that starts
-    // phase 7 and has settled two ticks before the decodes that read it. The counter
-    // steps 000, 001, 011, 110, 100 and back to 000 from every state.
-    logic block_clk;
-    logic [2:0] block;
-
-    sky130_fd_sc_hd__dlclkp_1 block_gate (.CLK(clk), .GATE(phase6 & slow), .GCLK(block_clk));
-
-    always_ff @(posedge block_clk or negedge rst_sync_n)
-        if (!rst_sync_n)
-            block <= 3'b000;
-        else
-            block <= {block[1], block[0], ~(block[1] | block[2])};
-
-    wire block0 = ~block[0] & ~block[2];
-    wire block1 = block[0] & ~block[1];
-    wire block4 = block[2] & ~block[1];
-
-    // Output registers
-    // At tick 0 the cycle register is still settling, so every term that reads it is
-    // masked there by phase 0 or decided the same way in both modes.
-    logic fast_read;
-
-    always_ff @(posedge clk or negedge rst_sync_n)
+    always_ff @(posedge sample_clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            rwle      <= 1'b0;
-            wle       <= 1'b0;
-            pch_b     <= 1'b0;
-            sae       <= 1'b0;
-            fast_read <= 1'b0;
-            last      <= 1'b0;
+            en_sample  <= 1'b0;
+            we_sample  <= 1'b0;
+            spd_sample <= 1'b0;
         end else begin
-            rwle      <= read_start | (rwle & ~phase7 & (slow | phase0));
-            wle       <= write_start | (wle & ~phase7 & (slow | phase0));
-            pch_b     <= read_start
-                       | (pch_b & (phase0 | (~slow & phase1) | (slow & ~(block1 & phase1))));
-            sae       <= fast_read
-                       | (pch_b & ((~slow & phase1) | (slow & ~phase1 & ~(block0 & phase0))));
-            fast_read <= read_start & spd_sample;
-            last      <= phase6 & (~slow | block4);
+            en_sample  <= en;
+            we_sample  <= we;
+            spd_sample <= spd;
         end
+
+    wire read  = en_sample & ~we_sample;
+    wire write = en_sample & we_sample;
+
+    // Mode register
+    // Loaded at tick 0 from the SPD sample; reset puts it at SLOW.
+    logic mode_clk;
+
+    sky130_fd_sc_hd__dlclkp_1 mode_gate (.CLK(step_clk), .GATE(last), .GCLK(mode_clk));
+
+    always_ff @(posedge mode_clk or negedge rst_sync_n)
+        if (!rst_sync_n)
+            fast <= 1'b0;
+        else
+            fast <= spd_sample;
+
+    // Output windows
+    // Word lines in states 0 and 1, precharge off in states 0 to 2, SAE in states 1
+    // and 2, `last` in state 7. The word-line and precharge windows rise with bit 0
+    // and fall with bit 0 or SAE, through one kit cell each. SAE is registered from
+    // the word-line window one state earlier, so it leaves its register with the
+    // step clock's own delay.
+    logic sae_n, read_window_n;
+
+    sky130_fd_sc_hd__dfrbp_1 sae_reg (.CLK(step_clk), .D(rwle), .RESET_B(rst_sync_n),
+                                      .Q(sae), .Q_N(sae_n));
+
+    sky130_fd_sc_hd__and3_1 rwle_gate (.A(read), .B(state_n[2]), .C(state[0]), .X(rwle));
+    sky130_fd_sc_hd__and3_1 wle_gate (.A(write), .B(state_n[2]), .C(state[0]), .X(wle));
+    sky130_fd_sc_hd__nand3_1 read_window_gate (.A(read), .B(state_n[2]), .C(state[0]), .Y(read_window_n));
+    sky130_fd_sc_hd__nand2_1 pch_gate (.A(read_window_n), .B(sae_n), .Y(pch_b));
+
+    // `last` is registered too: decoded from the inverted bits it reached its pin
+    // 2.02 ns after the clock at ss_n40C_1v60
+    always_ff @(posedge step_clk or negedge rst_sync_n)
+        if (!rst_sync_n)
+            last <= 1'b0;
+        else
+            last <= state6;
 
 endmodule

@@ -78,7 +78,7 @@ def power():
     lines = common(
         "trovane power, FAST, alternating checkerboard write and read",
         "drive_power.txt",
-        "520n",
+        "620n",
         "v(VDDC) v(probe) v(last) v(chk) v(addr3) v(addr2) v(addr1) v(addr0) i(VDD) i(VDDC) "
         + " ".join(f"v(q{i}) v(x{i})" for i in range(16)),
         checked=True,

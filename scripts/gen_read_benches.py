@@ -11,7 +11,7 @@ MODES = {
         "SPD_NOTE": "",
         "STIMULUS": "drive_read_access",
         "SPD_TIE": "RSPD VDD spd 10k",
-        "STOP": "160n",
+        "STOP": "260n",
     },
     "read_slow": {
         "TITLE": "trovane read in SLOW at vdd_slow, one column with the controller as transistors",

@@ -8,7 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-CORNERS = ["ss_n40C_1v40", "ff_n40C_1v95"]
+# FAST is illegal below 1.62 V, so the 1.40 V corner is timed in SLOW alone
+CORNERS = [("ss_n40C_1v40", "slow"), ("ss_n40C_1v60", "both"), ("ff_n40C_1v95", "both")]
+SDC = Path(__file__).resolve().parents[1] / "rtl" / "trovane_ctrl.sdc"
 SETUP_BAR = 0.1
 HOLD_BAR = 0.0
 
@@ -26,8 +28,9 @@ def worst_path(report, kind):
     return min(paths)[1:] if paths else None
 
 
-def run_corner(netlist, corner, tcl, log_dir):
-    env = dict(os.environ, STA_CORNER=corner, STA_NETLIST=str(netlist))
+def run_corner(netlist, corner, mode, tcl, log_dir):
+    env = dict(os.environ, STA_CORNER=corner, STA_NETLIST=str(netlist), STA_SDC=str(SDC),
+               CTRL_MODE=mode)
     result = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True,
                             text=True, env=env)
     text = result.stdout + result.stderr
@@ -55,9 +58,10 @@ def main(argv=None):
     log_dir = Path(args.logs)
     log_dir.mkdir(parents=True, exist_ok=True)
     failed = False
-    for corner in CORNERS:
+    for corner, mode in CORNERS:
         try:
-            setup, hold, setup_path, hold_path = run_corner(args.netlist, corner, args.tcl, log_dir)
+            setup, hold, setup_path, hold_path = run_corner(args.netlist, corner, mode, args.tcl,
+                                                            log_dir)
         except (RuntimeError, OSError) as err:
             print(f"sta_ctrl: {err}", file=sys.stderr)
             return 1

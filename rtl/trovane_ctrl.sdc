@@ -1,0 +1,72 @@
+# Trovane controller constraints, read by `make sta` and by the controller's flow.
+# ctrl_mode is "slow" at ss_n40C_1v40, where FAST is illegal, and "both" elsewhere.
+if {![info exists ctrl_mode]} {
+    set ctrl_mode [expr {[info exists ::env(CTRL_MODE)] ? $::env(CTRL_MODE) : "both"}]
+}
+
+# EN, WE and SPD setup and hold around the sampling edge, as the datasheet's user rule
+# gives them
+set input_setup 1.5
+set input_hold 1.4
+
+create_clock -name clk -period 2.5 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# In SLOW the step clock has one edge in five, and only the prescaler and the gate's
+# enable see every 400 MHz edge
+if {$ctrl_mode eq "slow"} {
+    set_case_analysis 0 [get_pins -of_objects [get_nets fast] -filter "direction==output"]
+    create_generated_clock -name step -source [get_ports clk] -edges {1 2 11} \
+        [get_pins step_clock_gate/GCLK]
+    set_propagated_clock [get_clocks step]
+    set output_clock step
+} else {
+    set output_clock clk
+}
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n spd en we}]
+set_input_delay -max [expr {2.5 - $input_setup}] -clock clk [get_ports {spd en we}]
+set_input_delay -min $input_hold -clock clk [get_ports {spd en we}]
+
+# Reset is asserted at once and released through the two synchronising flip-flops
+set_false_path -from [get_ports rst_n]
+
+# Read and write change only at the step into state 7, where every window is closed,
+# and the first edge that reads them is the step into state 0, one tick later
+set_multicycle_path 2 -setup -from [get_cells -of_objects \
+    [get_pins -of_objects [get_nets {en_sample we_sample}] -filter "direction==output"]]
+set_multicycle_path 1 -hold -from [get_cells -of_objects \
+    [get_pins -of_objects [get_nets {en_sample we_sample}] -filter "direction==output"]]
+
+# Bit 2 of the state changes only in steps 2 to 3 and 6 to 7, where bit 0 is low and
+# holds every window shut, so its inverse never moves a window
+set_false_path -from [get_cells -of_objects \
+    [get_pins -of_objects [get_nets {state_n[2]}] -filter "direction==output"]] \
+    -through [get_pins {rwle_gate/B wle_gate/B read_window_gate/B}]
+
+# The outputs drive the macro's control drivers, an inverter and a short wire each
+set_output_delay -max 0.5 -clock $output_clock [all_outputs]
+set_output_delay -min 0.0 -clock $output_clock [all_outputs]
+set_load 0.01 [all_outputs]
+
+# The reset pair's gate may close one edge late: that edge only clocks 1 into
+# flip-flops that already hold 1
+set_multicycle_path 2 -setup -to [get_pins reset_gate/GATE]
+set_multicycle_path 1 -hold -to [get_pins reset_gate/GATE]
+
+# The release reaches the sequencer while its gate is shut (reset leaves the mode at
+# SLOW and the marker high), so no step edge follows the release closely
+set sequencer_regs {}
+foreach net {step_clk sample_clk mode_clk} {
+    foreach pin [get_pins -of_objects [get_nets $net] -filter "direction==input"] {
+        set cell [get_cells -of_objects $pin]
+        if {![string match *gate* [get_full_name $cell]]} {
+            lappend sequencer_regs $cell
+        }
+    }
+}
+set release_reg [get_cells -of_objects \
+    [get_pins -of_objects [get_nets rst_release_n] -filter "direction==output"]]
+set_false_path -hold -from $release_reg -to $sequencer_regs
