@@ -6,8 +6,8 @@ if {![info exists ctrl_mode]} {
 
 # EN, WE and SPD setup and hold around the sampling edge, as the datasheet's user rule
 # gives them
-set input_setup 1.5
-set input_hold 1.4
+set input_setup 1.0
+set input_hold 1.0
 
 create_clock -name clk -period 2.5 [get_ports clk]
 set_propagated_clock [all_clocks]
@@ -50,23 +50,3 @@ set_false_path -from [get_cells -of_objects \
 set_output_delay -max 0.5 -clock $output_clock [all_outputs]
 set_output_delay -min 0.0 -clock $output_clock [all_outputs]
 set_load 0.01 [all_outputs]
-
-# The reset pair's gate may close one edge late: that edge only clocks 1 into
-# flip-flops that already hold 1
-set_multicycle_path 2 -setup -to [get_pins reset_gate/GATE]
-set_multicycle_path 1 -hold -to [get_pins reset_gate/GATE]
-
-# The release reaches the sequencer while its gate is shut (reset leaves the mode at
-# SLOW and the marker high), so no step edge follows the release closely
-set sequencer_regs {}
-foreach net {step_clk sample_clk mode_clk} {
-    foreach pin [get_pins -of_objects [get_nets $net] -filter "direction==input"] {
-        set cell [get_cells -of_objects $pin]
-        if {![string match *gate* [get_full_name $cell]]} {
-            lappend sequencer_regs $cell
-        }
-    }
-}
-set release_reg [get_cells -of_objects \
-    [get_pins -of_objects [get_nets rst_release_n] -filter "direction==output"]]
-set_false_path -hold -from $release_reg -to $sequencer_regs

@@ -18,13 +18,13 @@ module trovane_ctrl (
 );
 
     // Reset release
-    // The release pair has its own clock gate, which shuts once the release has
-    // passed, so the pair takes no clock power in operation.
-    logic rst_meta, rst_release_n, rst_sync_n, reset_clk;
+    // The release pair sits behind the cycle gate further down, which is open while
+    // reset holds the sequencer in state 7. It therefore clocks at the prescaler's
+    // steps, which run from the moment rst_n rises, and in operation only twice a
+    // cycle.
+    logic rst_meta, rst_release_n, rst_sync_n, cycle_clk;
 
-    sky130_fd_sc_hd__dlclkp_1 reset_gate (.CLK(clk), .GATE(~rst_release_n), .GCLK(reset_clk));
-
-    always_ff @(posedge reset_clk or negedge rst_n)
+    always_ff @(posedge cycle_clk or negedge rst_n)
         if (!rst_n) begin
             rst_meta      <= 1'b0;
             rst_release_n <= 1'b0;
@@ -37,14 +37,16 @@ module trovane_ctrl (
 
     // Prescaler
     // Steps 000, 001, 011, 110, 100 through one nor2; 010, 101 and 111 fall back into
-    // that loop within two ticks. Reset and FAST hold it at 000, which is its state in
-    // the tick at which the sequencer moves, so a SLOW cycle after a change of mode or
-    // a reset starts on the prescaler's first tick.
+    // that loop within two ticks. rst_n and FAST hold it at 000, which is its state in
+    // the tick at which the sequencer moves, so a SLOW cycle after a change of mode
+    // starts on the prescaler's first tick. It starts from rst_n itself, without
+    // synchronising: only bit 0 can move at the first edge, and a late start only
+    // shifts the phase of every later step.
     logic fast, prescale_run_n;
     logic [2:0] prescale;
     logic prescale_next0;
 
-    sky130_fd_sc_hd__and2b_1 prescale_hold (.A_N(fast), .B(rst_release_n), .X(prescale_run_n));
+    sky130_fd_sc_hd__and2b_1 prescale_hold (.A_N(fast), .B(rst_n), .X(prescale_run_n));
     sky130_fd_sc_hd__nor2_1 prescale_gate (.A(prescale[1]), .B(prescale[2]), .Y(prescale_next0));
     sky130_fd_sc_hd__dfrtp_1 prescale0_reg (.CLK(clk), .D(prescale_next0), .RESET_B(prescale_run_n), .Q(prescale[0]));
     sky130_fd_sc_hd__dfrtp_1 prescale1_reg (.CLK(clk), .D(prescale[0]), .RESET_B(prescale_run_n), .Q(prescale[1]));
@@ -91,17 +93,25 @@ module trovane_ctrl (
 
     wire state6 = state[2] & ~state[1] & state_n[0];
 
-    // Input samples
-    // Taken behind a second gate at the step into state 7, so they clock once a cycle.
-    logic sample_clk, en_sample, we_sample, spd_sample;
+    // Cycle gate
+    // Open in states 6 and 7, so it passes the step into state 7, where EN, WE and SPD
+    // are sampled, and the step into state 0, where the mode is loaded.
+    wire cycle_window = ~state[1] & state_n[0];
 
-    sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(step_clk), .GATE(state6), .GCLK(sample_clk));
+    sky130_fd_sc_hd__dlclkp_1 cycle_gate (.CLK(step_clk), .GATE(cycle_window), .GCLK(cycle_clk));
 
-    always_ff @(posedge sample_clk or negedge rst_sync_n)
+    // Input samples and mode register
+    // `last` selects which of the two edges loads what. Reset puts the mode at SLOW.
+    logic en_sample, we_sample, spd_sample;
+
+    always_ff @(posedge cycle_clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
             en_sample  <= 1'b0;
             we_sample  <= 1'b0;
             spd_sample <= 1'b0;
+            fast       <= 1'b0;
+        end else if (last) begin
+            fast       <= spd_sample;
         end else begin
             en_sample  <= en;
             we_sample  <= we;
@@ -110,18 +120,6 @@ module trovane_ctrl (
 
     wire read  = en_sample & ~we_sample;
     wire write = en_sample & we_sample;
-
-    // Mode register
-    // Loaded at tick 0 from the SPD sample; reset puts it at SLOW.
-    logic mode_clk;
-
-    sky130_fd_sc_hd__dlclkp_1 mode_gate (.CLK(step_clk), .GATE(last), .GCLK(mode_clk));
-
-    always_ff @(posedge mode_clk or negedge rst_sync_n)
-        if (!rst_sync_n)
-            fast <= 1'b0;
-        else
-            fast <= spd_sample;
 
     // Output windows
     // Word lines in states 0 and 1, precharge off in states 0 to 2, SAE in states 1
