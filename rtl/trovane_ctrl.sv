@@ -137,9 +137,10 @@ module trovane_ctrl (
     sky130_fd_sc_hd__nand3_1 read_window_gate (.A(read), .B(state_n[2]), .C(state[0]), .Y(read_window_n));
     sky130_fd_sc_hd__nand2_1 pch_gate (.A(read_window_n), .B(sae_n), .Y(pch_b));
 
-    // `last` is registered too: decoded from the inverted bits it reached its pin
-    // 2.02 ns after the clock at ss_n40C_1v60
-    always_ff @(posedge step_clk or negedge rst_sync_n)
+    // `last` is registered too, behind the cycle gate, which passes exactly the steps
+    // into and out of state 7: decoded from the inverted bits it reached its pin 2.02 ns
+    // after the clock at ss_n40C_1v60
+    always_ff @(posedge cycle_clk or negedge rst_sync_n)
         if (!rst_sync_n)
             last <= 1'b0;
         else
