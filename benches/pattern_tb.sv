@@ -43,8 +43,8 @@ module trovane_pattern_tb (
 
   always #1250 clk = ~clk;
 
-  // reset released away from a clock edge
-  initial #6100 rst_n = 1'b1;
+  // reset released mid-tick, as in the transistor benches
+  initial #5000 rst_n = 1'b1;
 
   trovane_ctrl ctrl (
       .clk(clk), .rst_n(rst_n), .spd(SPD), .en(en), .we(we),
@@ -110,15 +110,17 @@ module trovane_pattern_tb (
     d = 16'h0000;
   end
 
+  // In SLOW the marker is high for five ticks, so the read under way is taken over
+  // only when it falls, at tick 0
+  always @(negedge last) begin
+    read_now <= pend_read;
+    read_addr <= a;
+    read_exp <= pend_exp;
+  end
+
   always @(posedge clk) begin
-    if (last) begin
-      tick <= 0;
-      read_now <= pend_read;
-      read_addr <= a;
-      read_exp <= pend_exp;
-    end else if (tick >= 0) begin
-      tick <= tick + 1;
-    end
+    if (last) tick <= 0;
+    else if (tick >= 0) tick <= tick + 1;
 
     if (tick == MOVE_TICK - 1 && next < NOPS) begin
       en <= op_en[next];

@@ -34,6 +34,7 @@ ctrl-reset:
 ctrl-test:
 	$(or $(TEST_PYTHON),/usr/bin/python3) -m pytest -q tests/test_gen_ctrl_spice.py
 
-# Setup and hold at ss_n40C_1v40 and ff_n40C_1v95; fails below the bars
-sta: $(CTRL_NETLIST)
+# Setup, hold and the other timing checks at ss_n40C_1v40 (SLOW), ss_n40C_1v60 and ff_n40C_1v95;
+# fails below the bars
+sta: $(CTRL_NETLIST) rtl/trovane_ctrl.sdc
 	$(or $(PYTHON),python3) scripts/sta_ctrl.py $(CTRL_NETLIST) --logs $(CTRL_BUILD)

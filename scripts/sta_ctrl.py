@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run OpenSTA on the controller netlist at the slow and fast corners and check the bars."""
+"""Run OpenSTA on the controller netlist at three corners and check the bars."""
 
 import argparse
 import os
@@ -45,7 +45,9 @@ def run_corner(netlist, corner, mode, tcl, log_dir):
     hold_path = worst_path(text, "min")
     if not setup_path or not hold_path:
         raise RuntimeError(f"{corner}: path reports missing")
-    return float(values["max"]), float(values["min"]), setup_path, hold_path
+    # pulse width, clock gating, slew and capacitance checks from report_check_types
+    others = [line.split()[0] for line in text.splitlines() if line.rstrip().endswith("(VIOLATED)")]
+    return float(values["max"]), float(values["min"]), setup_path, hold_path, others
 
 
 def main(argv=None):
@@ -60,18 +62,19 @@ def main(argv=None):
     failed = False
     for corner, mode in CORNERS:
         try:
-            setup, hold, setup_path, hold_path = run_corner(args.netlist, corner, mode, args.tcl,
-                                                            log_dir)
+            setup, hold, setup_path, hold_path, others = run_corner(args.netlist, corner, mode,
+                                                                    args.tcl, log_dir)
         except (RuntimeError, OSError) as err:
             print(f"sta_ctrl: {err}", file=sys.stderr)
             return 1
         setup_ok = setup >= SETUP_BAR
         hold_ok = hold >= HOLD_BAR
-        failed |= not (setup_ok and hold_ok)
+        failed |= not (setup_ok and hold_ok) or bool(others)
         print(f"{corner}: setup slack {setup:.3f} ns ({setup_path[0]} -> {setup_path[1]})"
               f"{'' if setup_ok else f', below {SETUP_BAR} ns'}")
         print(f"{corner}: hold slack {hold:.3f} ns ({hold_path[0]} -> {hold_path[1]})"
               f"{'' if hold_ok else ', violated'}")
+        print(f"{corner}: other violations: {', '.join(others) if others else 'none'}")
     return 1 if failed else 0
 
 
