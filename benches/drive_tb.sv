@@ -2,19 +2,15 @@
 
 // Stimulus for the benches that run the controller as transistors. It passes
 // the bench's 400 MHz clock on to the controller, watches the controller's
-// cycle-end marker and moves A, D, EN and WE on FAST tick 3, as a user of the
-// macro would. After its last operation it stops the clock while the marker is
-// high, at a cycle end. It has no delays of its own: ngspice may step back in
-// time, and only input events keep Icarus from running ahead of it. The operation list is chosen at compile time (READ_ACCESS, POWER or
-// IDLE). cyc_read is high through each read cycle and probe through the read
-// cycles that the bench measures. In POWER a read drives D with the complement of
-// the word it expects, and chk marks the last tick of each read cycle, when the bench
-// samples Q against exp and addr.
-
-// The SLOW read runs the READ_ACCESS sequence, with A and D moved on SLOW tick 15
-`ifdef READ_SLOW
-`define READ_ACCESS
-`endif
+// cycle-end marker and moves A, D, EN and WE on FAST tick 3 (SLOW tick 15 in
+// READ_SLOW), as a user of the macro would. After its last operation it stops the
+// clock while the marker is high, at a cycle end. It has no delays of its own:
+// ngspice may step back in time, and only input events keep Icarus from running
+// ahead of it. The operation list is chosen at compile time (READ_ACCESS,
+// READ_SLOW, POWER or IDLE). cyc_read is high through each read cycle and probe
+// through the read cycles that the bench measures. In POWER a read drives D with
+// the complement of the word it expects, and chk marks the last tick of each read
+// cycle, when the bench samples Q against exp and addr.
 
 module trovane_drive_tb (
     input logic clk_in,
@@ -31,10 +27,21 @@ module trovane_drive_tb (
     output logic [15:0] exp
 );
 
+  // The marker is high for five edges in SLOW, and tick 0 is the last of them;
+  // the cycle after reset is SLOW in every bench. READ_SLOW and IDLE put their
+  // first operation on the inputs during reset, so that this cycle samples it.
 `ifdef READ_SLOW
   localparam int MOVE_TICK = 15;
+  localparam int LAST_TICKS = 5;
+  localparam bit FIRST_IN_RESET = 1'b1;
+`elsif IDLE
+  localparam int MOVE_TICK = 3;
+  localparam int LAST_TICKS = 1;
+  localparam bit FIRST_IN_RESET = 1'b1;
 `else
   localparam int MOVE_TICK = 3;
+  localparam int LAST_TICKS = 1;
+  localparam bit FIRST_IN_RESET = 1'b0;
 `endif
   localparam int MAXOPS = 40;
 
@@ -72,10 +79,17 @@ module trovane_drive_tb (
     add(1, 1, 4'b0001, 16'hFFFF, 0);
     add(1, 1, 4'b0010, 16'h0000, 0);
     add(1, 0, 4'b0010, 16'h0000, 1);
+`elsif READ_SLOW
+    // Two columns with the same row lines hold complementary data, so one read of
+    // row 0 is the '1' read in one and the '0' read in the other. Reading the
+    // others first sets their Q to 0 and 1.
+    add(1, 0, 4'b0001, 16'h0000, 0);
+    add(1, 0, 4'b0010, 16'h0000, 1);
 `elsif IDLE
-    for (int row = 0; row < 16; row++) add(1, 1, 4'(row), board(4'(row)), 0);
-    add(1, 0, 4'd0, 16'h0000, 0);
-    add(1, 0, 4'd1, 16'h0000, 0);
+    // The bench starts the other rows at the checkerboard and row 0 at its
+    // complement. Row 0 is written and read back, with D at the complement.
+    add(1, 1, 4'd0, board(4'd0), 0);
+    add(1, 0, 4'd0, ~board(4'd0), 0);
 `else
     // power: alternating checkerboard write and read, two rows of warm-up
     for (int row = 0; row < 10; row++) begin
@@ -84,14 +98,21 @@ module trovane_drive_tb (
       op_d[nops-1] = ~board(4'(row));
     end
 `endif
+`ifdef IDLE
+    // the clock stops at the end of the read cycle
+    add(0, 0, 4'd0, 16'h0000, 0);
+`else
     // the clock stops at the end of the first idle cycle
     add(0, 0, 4'd0, 16'h0000, 0);
     add(0, 0, 4'd0, 16'h0000, 0);
+`endif
   end
 
   logic run = 1'b1;
   logic gate = 1'b1;
   int tick = -1;
+  int high_edges = 0;
+  int last_edges = 5;
   int next = 0;
   logic pend_read = 1'b0;
   logic pend_probe = 1'b0;
@@ -116,17 +137,22 @@ module trovane_drive_tb (
   always @(posedge clk_in) if (gate) begin
     if (last === 1'b1) begin
       tick <= 0;
-      cyc_read <= pend_read;
-      probe <= pend_probe;
-      read_exp <= pend_exp;
-      read_addr <= a;
-      pend_read <= 1'b0;
-      pend_probe <= 1'b0;
-    end else if (tick >= 0) begin
-      tick <= tick + 1;
+      high_edges <= high_edges + 1;
+      if (high_edges == last_edges - 1) begin
+        last_edges <= LAST_TICKS;
+        cyc_read <= pend_read;
+        probe <= pend_probe;
+        read_exp <= pend_exp;
+        read_addr <= a;
+        pend_read <= 1'b0;
+        pend_probe <= 1'b0;
+      end
+    end else begin
+      high_edges <= 0;
+      if (tick >= 0) tick <= tick + 1;
     end
 
-    if (tick == MOVE_TICK - 1 && next < nops) begin
+    if ((tick == MOVE_TICK - 1 || (FIRST_IN_RESET && tick < 0 && next == 0)) && next < nops) begin
       en <= op_en[next];
       we <= op_we[next];
       a <= op_a[next];
@@ -164,7 +190,8 @@ module trovane_drive_stim;
 `endif
 
   always #1250 clk_in = ~clk_in;
-  initial #6100 rst_n = 1'b1;
+  // reset released mid-tick: the controller's prescaler starts from rst_n itself
+  initial #5000 rst_n = 1'b1;
 
   trovane_ctrl ctrl (
       .clk(clk), .rst_n(rst_n), .spd(SPD), .en(en), .we(we),
@@ -185,13 +212,13 @@ module trovane_drive_stim;
 `endif
 
 `ifdef READ_SLOW
-  localparam realtime STOP = 700ns;
+  localparam realtime STOP = 250ns;
 `elsif READ_ACCESS
-  localparam realtime STOP = 260ns;
+  localparam realtime STOP = 170ns;
 `elsif IDLE
-  localparam realtime STOP = 600ns;
+  localparam realtime STOP = 700ns;
 `else
-  localparam realtime STOP = 620ns;
+  localparam realtime STOP = 500ns;
 `endif
 
   trovane_stim_file #(.WIDTH(WIDTH), .STOP(STOP)) writer (.row(row));

@@ -155,9 +155,9 @@ module trovane_pattern_stim;
   wire [45:0] row = {pch_b, wle, rwle, sae, last, a, d, chk, addr, exp};
 
 `ifdef SLOW
-  localparam realtime STOP = 2000ns;
+  localparam realtime STOP = 1850ns;
 `else
-  localparam realtime STOP = 1500ns;
+  localparam realtime STOP = 1400ns;
 `endif
 
   trovane_stim_file #(.WIDTH(46), .STOP(STOP)) writer (.row(row));

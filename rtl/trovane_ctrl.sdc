@@ -30,7 +30,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n spd en we}]
 set_input_delay -max [expr {2.5 - $input_setup}] -clock clk [get_ports {spd en we}]
 set_input_delay -min $input_hold -clock clk [get_ports {spd en we}]
 
-# Reset is asserted at once and released through the two synchronising flip-flops
+# rst_n is released while the sequencer's gate is shut (reset forces SLOW and holds the
+# prescaler), so the first register edge after it is at least four ticks away. Only the
+# prescaler's first bit can change at the first edge, and a late change shifts its phase.
 set_false_path -from [get_ports rst_n]
 
 # Read and write change only at the step into state 7, where every window is closed,
@@ -40,11 +42,16 @@ set_multicycle_path 2 -setup -from [get_cells -of_objects \
 set_multicycle_path 1 -hold -from [get_cells -of_objects \
     [get_pins -of_objects [get_nets {en_sample we_sample}] -filter "direction==output"]]
 
-# Bit 2 of the state changes only in steps 2 to 3 and 6 to 7, where bit 0 is low and
-# holds every window shut, so its inverse never moves a window
-set_false_path -from [get_cells -of_objects \
-    [get_pins -of_objects [get_nets {state_n[2]}] -filter "direction==output"]] \
-    -through [get_pins {rwle_gate/B wle_gate/B read_window_gate/B}]
+# Bit 2 of the state falls only in the step from state 5 to 6, where bit 1 is low and
+# holds every window shut, so the rise of its inverse never opens a window
+set_false_path -rise_through [get_pins {rwle_gate/B wle_gate/B read_window_gate/B}]
+
+# `last` rises only with bit 0 (state 6 to 7) and falls only with bit 1 (7 to 0). The
+# other edges of its inputs come in steps where another input already holds it low:
+# bit 2 falls only into state 6 and bit 1 only into state 4, with bit 0 low, and bit 0
+# falls only into state 5, with bit 2 high.
+set_false_path -rise_through [get_pins {last_gate/A last_gate/B}]
+set_false_path -fall_through [get_pins last_gate/C]
 
 # The outputs drive the macro's control drivers, an inverter and a short wire each
 set_output_delay -max 0.5 -clock $output_clock [all_outputs]

@@ -17,36 +17,26 @@ module trovane_ctrl (
     output logic last
 );
 
-    // Reset release
-    // The release pair sits behind the cycle gate further down, which is open while
-    // reset holds the sequencer in state 7. It therefore clocks at the prescaler's
-    // steps, which run from the moment rst_n rises, and in operation only twice a
-    // cycle.
-    logic rst_meta, rst_release_n, rst_sync_n, cycle_clk;
+    // Reset
+    // rst_n acts without a synchroniser. Reset forces SLOW and holds the prescaler, so
+    // the sequencer's gate is shut from one clock edge after rst_n falls until the
+    // prescaler's first marker, at least four ticks after rst_n rises. No register
+    // behind the gate can see the release close to a clock edge.
+    logic rst_sync_n;
 
-    always_ff @(posedge cycle_clk or negedge rst_n)
-        if (!rst_n) begin
-            rst_meta      <= 1'b0;
-            rst_release_n <= 1'b0;
-        end else begin
-            rst_meta      <= 1'b1;
-            rst_release_n <= rst_meta;
-        end
-
-    sky130_fd_sc_hd__buf_2 rst_buffer (.A(rst_release_n), .X(rst_sync_n));
+    sky130_fd_sc_hd__buf_2 rst_buffer (.A(rst_n), .X(rst_sync_n));
 
     // Prescaler
     // Steps 000, 001, 011, 110, 100 through one nor2; 010, 101 and 111 fall back into
     // that loop within two ticks. rst_n and FAST hold it at 000, which is its state in
     // the tick at which the sequencer moves, so a SLOW cycle after a change of mode
-    // starts on the prescaler's first tick. It starts from rst_n itself, without
-    // synchronising: only bit 0 can move at the first edge, and a late start only
-    // shifts the phase of every later step.
+    // starts on the prescaler's first tick. After reset only bit 0 can move at the
+    // first edge, and a late start only shifts the phase of every later step.
     logic fast, prescale_run_n;
     logic [2:0] prescale;
     logic prescale_next0;
 
-    sky130_fd_sc_hd__and2b_1 prescale_hold (.A_N(fast), .B(rst_n), .X(prescale_run_n));
+    sky130_fd_sc_hd__and2b_1 prescale_hold (.A_N(fast), .B(rst_sync_n), .X(prescale_run_n));
     sky130_fd_sc_hd__nor2_1 prescale_gate (.A(prescale[1]), .B(prescale[2]), .Y(prescale_next0));
     sky130_fd_sc_hd__dfrtp_1 prescale0_reg (.CLK(clk), .D(prescale_next0), .RESET_B(prescale_run_n), .Q(prescale[0]));
     sky130_fd_sc_hd__dfrtp_1 prescale1_reg (.CLK(clk), .D(prescale[0]), .RESET_B(prescale_run_n), .Q(prescale[1]));
@@ -64,13 +54,15 @@ module trovane_ctrl (
     sky130_fd_sc_hd__dlclkp_2 step_clock_gate (.CLK(clk), .GATE(step_enable), .GCLK(step_clk));
 
     // Sequencer state, Gray coded
-    // State 7 is 000, the reset state, and one bit changes at every step. The
+    // States 6, 7 and 0 to 5 are 000, 001, 011, 010, 110, 111, 101 and 100, so one bit
+    // changes at every step. Reset puts the sequencer in state 6, between cycles, and
+    // the first step after reset samples EN, WE and SPD and raises `last`. The
     // registers give the inverted bits too, for the window decodes below.
     logic [2:0] state, state_n, state_next;
 
-    // The next state and the decodes read bit 0 inverted, which keeps the load on
-    // bit 0 to the three windows
-    wire [2:0] state_read = {state[2:1], ~state_n[0]};
+    // The next state reads bits 0 and 1 inverted, which keeps the load on their true
+    // outputs to the windows and `last`
+    wire [2:0] state_read = {state[2], ~state_n[1], ~state_n[0]};
 
     always_comb
         case (state_read)
@@ -91,17 +83,17 @@ module trovane_ctrl (
     sky130_fd_sc_hd__dfrbp_1 state2_reg (.CLK(step_clk), .D(state_next[2]), .RESET_B(rst_sync_n),
                                          .Q(state[2]), .Q_N(state_n[2]));
 
-    wire state6 = state[2] & ~state[1] & state_n[0];
-
     // Cycle gate
     // Open in states 6 and 7, so it passes the step into state 7, where EN, WE and SPD
     // are sampled, and the step into state 0, where the mode is loaded.
-    wire cycle_window = ~state[1] & state_n[0];
+    logic cycle_clk;
+    wire cycle_window = ~state[2] & ~state[1];
 
     sky130_fd_sc_hd__dlclkp_1 cycle_gate (.CLK(step_clk), .GATE(cycle_window), .GCLK(cycle_clk));
 
     // Input samples and mode register
-    // `last` selects which of the two edges loads what. Reset puts the mode at SLOW.
+    // Bit 0 of the state, from its inverted output so that the true one drives `last`
+    // alone, tells the two edges apart. Reset puts the mode at SLOW.
     logic en_sample, we_sample, spd_sample;
 
     always_ff @(posedge cycle_clk or negedge rst_sync_n)
@@ -110,7 +102,7 @@ module trovane_ctrl (
             we_sample  <= 1'b0;
             spd_sample <= 1'b0;
             fast       <= 1'b0;
-        end else if (last) begin
+        end else if (!state_n[0]) begin
             fast       <= spd_sample;
         end else begin
             en_sample  <= en;
@@ -123,27 +115,22 @@ module trovane_ctrl (
 
     // Output windows
     // Word lines in states 0 and 1, precharge off in states 0 to 2, SAE in states 1
-    // and 2, `last` in state 7. The word-line and precharge windows rise with bit 0
-    // and fall with bit 0 or SAE, through one kit cell each. SAE is registered from
+    // and 2, `last` in state 7. The word-line and precharge windows rise with bit 1
+    // and fall with bit 2 or SAE, through one kit cell each. SAE is registered from
     // the word-line window one state earlier, so it leaves its register with the
-    // step clock's own delay.
+    // step clock's own delay: a decode rising through series PMOS reached the pins
+    // 2.2 ns after the clock at ss_n40C_1v60.
     logic sae_n, read_window_n;
 
     sky130_fd_sc_hd__dfrbp_1 sae_reg (.CLK(step_clk), .D(rwle), .RESET_B(rst_sync_n),
                                       .Q(sae), .Q_N(sae_n));
 
-    sky130_fd_sc_hd__and3_1 rwle_gate (.A(read), .B(state_n[2]), .C(state[0]), .X(rwle));
-    sky130_fd_sc_hd__and3_1 wle_gate (.A(write), .B(state_n[2]), .C(state[0]), .X(wle));
-    sky130_fd_sc_hd__nand3_1 read_window_gate (.A(read), .B(state_n[2]), .C(state[0]), .Y(read_window_n));
+    sky130_fd_sc_hd__and3_1 rwle_gate (.A(read), .B(state_n[2]), .C(state[1]), .X(rwle));
+    sky130_fd_sc_hd__and3_1 wle_gate (.A(write), .B(state_n[2]), .C(state[1]), .X(wle));
+    sky130_fd_sc_hd__nand3_1 read_window_gate (.A(read), .B(state_n[2]), .C(state[1]), .Y(read_window_n));
     sky130_fd_sc_hd__nand2_1 pch_gate (.A(read_window_n), .B(sae_n), .Y(pch_b));
 
-    // `last` is registered too, behind the cycle gate, which passes exactly the steps
-    // into and out of state 7: decoded from the inverted bits it reached its pin 2.02 ns
-    // after the clock at ss_n40C_1v60
-    always_ff @(posedge cycle_clk or negedge rst_sync_n)
-        if (!rst_sync_n)
-            last <= 1'b0;
-        else
-            last <= state6;
+    // `last` is state 7 (001), one kit cell past the state registers like the windows
+    sky130_fd_sc_hd__and3_1 last_gate (.A(state_n[2]), .B(state_n[1]), .C(state[0]), .X(last));
 
 endmodule

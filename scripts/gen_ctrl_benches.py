@@ -7,7 +7,7 @@ import pathlib
 from deck_parts import bits, input_buffers, macro, read_check
 
 
-def common(title, stimulus, stop, saves, checked=False):
+def common(title, stimulus, stop, saves, checked=False, initial=()):
     digital = "clk_d en_d we_d a3_d a2_d a1_d a0_d " + bits("d", "_d") + " cyc_d probe_d"
     analog = "clk_s en_s we_s a3_s a2_s a1_s a0_s " + bits("d", "_s") + " cyc probe"
     if checked:
@@ -29,8 +29,8 @@ def common(title, stimulus, stop, saves, checked=False):
         "VREFS VREFS 0 {vdd-0.1}",
         "RREF VREFS VREF 500",
         "",
-        "* reset released away from a clock edge, as in the stimulus run",
-        "VRST rst_s 0 PWL(0 0 6.1n 0 6.2n {vdd})",
+        "* reset released mid-tick, as in the stimulus run, because the prescaler starts from rst_n itself",
+        "VRST rst_s 0 PWL(0 0 4.95n 0 5.05n {vdd})",
         "",
         "* 400 MHz clock and user inputs, run in Icarus at build time against the controller's RTL",
         f"asource [{digital}] drive",
@@ -57,6 +57,7 @@ def common(title, stimulus, stop, saves, checked=False):
         "* hold latches of the sense amplifiers start resolved, not at mid-rail",
     ]
     lines += [f".ic v(xsram.xcol{c}.xsa.lq)={{vdd}} v(xsram.xcol{c}.xsa.lqb)=0" for c in range(16)]
+    lines += initial
     lines += [
         "",
         ".option klu",
@@ -73,12 +74,18 @@ def common(title, stimulus, stop, saves, checked=False):
 
 POWER_READS = 10
 
+# The idle clock stops about 70 ns in. At ff_hot the macro's current still falls by about
+# 1.5 % from the first 100 ns after the stop to the next, and by 0.2 % from 300 ns on.
+IDLE_STOP = "600n"
+IDLE_SETTLE = "300n"
+IDLE_WINDOW = "100n"
+
 
 def power():
     lines = common(
         "trovane power, FAST, alternating checkerboard write and read",
         "drive_power.txt",
-        "620n",
+        "500n",
         "v(VDDC) v(probe) v(last) v(chk) v(addr3) v(addr2) v(addr1) v(addr0) i(VDD) i(VDDC) "
         + " ".join(f"v(q{i}) v(x{i})" for i in range(16)),
         checked=True,
@@ -114,31 +121,64 @@ def power():
     return "\n".join(lines) + "\n"
 
 
+def checkerboard(row, column):
+    """Bit of the stored checkerboard: 5555 in even rows, AAAA in odd ones."""
+    return (row + column) % 2 == 0
+
+
 def idle():
+    initial = [
+        "",
+        "* Checkerboard held from the start by initial conditions on every cell, 5555 in even rows",
+        "* and AAAA in odd ones. Row 0 starts at its complement, and the stimulus writes 5555 into",
+        "* it and reads it back before it stops the clock.",
+    ]
+    for row in range(16):
+        for column in range(16):
+            one = checkerboard(row, column) != (row == 0)
+            high, low = ("s", "sb") if one else ("sb", "s")
+            initial.append(f".ic v(xsram.xcol{column}.{high}{row})={{vdd}} v(xsram.xcol{column}.{low}{row})=0")
     lines = common(
         "trovane idle current, clock stopped at a cycle end after a written pattern",
         "drive_idle.txt",
-        "600n",
+        IDLE_STOP,
         "v(VDDC) v(clk) v(last) i(VDD) i(VDDC)",
+        initial=initial,
     )
     lines += [
         "",
-        "* the clock stops while last is high; settle 50 ns, then average 100 ns",
+        "* The clock stops while last is high. We average over a window after the current has",
+        "* settled, and print the next window too, which must give the same figure. The supply",
+        "* currents are negative, so an average that did not run keeps its +1.",
+        "let tstop = -1",
+        "let tclk = -1",
+        "let imacro = 1",
+        "let ictrl = 1",
+        "let imacro2 = 1",
+        "let ictrl2 = 1",
         "meas tran tstop when v(last)=half rise=last",
         "meas tran tclk when v(clk)=half fall=last",
-        "let tfrom = tstop + 50n",
-        "let tto = tstop + 150n",
+        f"let tfrom = tstop + {IDLE_SETTLE}",
+        f"let tto = tfrom + {IDLE_WINDOW}",
+        f"let tlate = tto + {IDLE_WINDOW}",
         "meas tran imacro avg i(VDD) from=$&tfrom to=$&tto",
         "meas tran ictrl avg i(VDDC) from=$&tfrom to=$&tto",
-        "meas tran ilast find i(VDD) at=$&tto",
-        "let i_macro = -imacro * 1e6",
-        "let i_ctrl = -ictrl * 1e6",
-        "let i_idle = i_macro + i_ctrl",
-        "let stopped_ns = (tto - tclk) * 1e9",
-        "echo stopped_ns = $&stopped_ns",
-        "echo i_macro_ua = $&i_macro",
-        "echo i_ctrl_ua = $&i_ctrl",
-        "echo i_idle_ua = $&i_idle",
+        "meas tran imacro2 avg i(VDD) from=$&tto to=$&tlate",
+        "meas tran ictrl2 avg i(VDDC) from=$&tto to=$&tlate",
+        "if tstop < 0 | tclk < 0 | imacro > 0 | ictrl > 0 | imacro2 > 0 | ictrl2 > 0",
+        '  echo "idle: the clock did not stop or a window did not run, no figure"',
+        "else",
+        "  let i_macro = -imacro * 1e6",
+        "  let i_ctrl = -ictrl * 1e6",
+        "  let i_idle = i_macro + i_ctrl",
+        "  let i_late = -(imacro2 + ictrl2) * 1e6",
+        "  let stopped_ns = (tto - tclk) * 1e9",
+        "  echo stopped_ns = $&stopped_ns",
+        "  echo i_macro_ua = $&i_macro",
+        "  echo i_ctrl_ua = $&i_ctrl",
+        "  echo i_idle_ua = $&i_idle",
+        "  echo i_idle_late_ua = $&i_late",
+        "end",
         ".endc",
         "",
         ".end",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the two one-column read decks, FAST and SLOW, which differ only in supply, SPD and length."""
+"""Types out the read decks, FAST and SLOW. The SLOW deck holds a second column with the complement,
+so that one read of row 0 gives both the '1' and the '0' read and the SLOW run stays short."""
 
 import argparse
 import pathlib
@@ -11,15 +12,27 @@ MODES = {
         "SPD_NOTE": "",
         "STIMULUS": "drive_read_access",
         "SPD_TIE": "RSPD VDD spd 10k",
-        "STOP": "260n",
+        "STOP": "160n",
+        "ZERO_NOTE": "row 0 holding 0 and the others 1",
+        "ZERO_RISE": "2",
+        "ZERO_Q": "q",
+        "ZERO_NBL": "nBL",
+        "ZERO_REF": "REF",
+        "EXTRA_SAVES": "",
     },
     "read_slow": {
-        "TITLE": "trovane read in SLOW at vdd_slow, one column with the controller as transistors",
+        "TITLE": "trovane read in SLOW at vdd_slow, two columns with the controller as transistors",
         "SUPPLY": "vdd_slow",
         "SPD_NOTE": " with SPD low",
         "STIMULUS": "drive_read_slow",
         "SPD_TIE": "RSPD spd 0 10k",
-        "STOP": "545n",
+        "STOP": "240n",
+        "ZERO_NOTE": "in the same cycle in the second column, row 0 holding 0 and the others 1",
+        "ZERO_RISE": "1",
+        "ZERO_Q": "qz",
+        "ZERO_NBL": "nBLZ",
+        "ZERO_REF": "REFZ",
+        "EXTRA_SAVES": " v(qz) v(nBLZ) v(REFZ)",
     },
 }
 
@@ -35,8 +48,8 @@ VDD VDD 0 {SUPPLY}
 VREFS VREFS 0 {SUPPLY-0.1}
 RREF VREFS VREF 500
 
-* reset released away from a clock edge, as in the stimulus run
-VRST rst_s 0 PWL(0 0 6.1n 0 6.2n {SUPPLY})
+* reset released mid-tick, as in the stimulus run, because the prescaler starts from rst_n itself
+VRST rst_s 0 PWL(0 0 4.95n 0 5.05n {SUPPLY})
 
 * 400 MHz clock and user inputsSPD_NOTE, run in Icarus at build time against the controller's RTL
 asource [clk_d en_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cyc_d probe_d] drive
@@ -81,110 +94,7 @@ XRDU13 VDD VDD WLE RWLE PCH_B WLU13 nWLU13 RWLU13 VDD 0 trovane_row_driver
 XRDU14 VDD VDD WLE RWLE PCH_B WLU14 nWLU14 RWLU14 VDD 0 trovane_row_driver
 XRDU15 VDD VDD WLE RWLE PCH_B WLU15 nWLU15 RWLU15 VDD 0 trovane_row_driver
 
-* measured column
-XCOL d q nBL REF BL WL0 WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO WLO
-+ nWL0 nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO nWLO
-+ RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
-+ RWLR PCH_B SAE VREF VDD 0 trovane_column
-CQ q 0 5f
-
-* the other 15 columns' cells on row 0
-XLC1 BLL nBLL REFL WL0 nWL0 RWL0 SL1 SBL1 VDD 0 trovane_bitcell
-XLC2 BLL nBLL REFL WL0 nWL0 RWL0 SL2 SBL2 VDD 0 trovane_bitcell
-XLC3 BLL nBLL REFL WL0 nWL0 RWL0 SL3 SBL3 VDD 0 trovane_bitcell
-XLC4 BLL nBLL REFL WL0 nWL0 RWL0 SL4 SBL4 VDD 0 trovane_bitcell
-XLC5 BLL nBLL REFL WL0 nWL0 RWL0 SL5 SBL5 VDD 0 trovane_bitcell
-XLC6 BLL nBLL REFL WL0 nWL0 RWL0 SL6 SBL6 VDD 0 trovane_bitcell
-XLC7 BLL nBLL REFL WL0 nWL0 RWL0 SL7 SBL7 VDD 0 trovane_bitcell
-XLC8 BLL nBLL REFL WL0 nWL0 RWL0 SL8 SBL8 VDD 0 trovane_bitcell
-XLC9 BLL nBLL REFL WL0 nWL0 RWL0 SL9 SBL9 VDD 0 trovane_bitcell
-XLC10 BLL nBLL REFL WL0 nWL0 RWL0 SL10 SBL10 VDD 0 trovane_bitcell
-XLC11 BLL nBLL REFL WL0 nWL0 RWL0 SL11 SBL11 VDD 0 trovane_bitcell
-XLC12 BLL nBLL REFL WL0 nWL0 RWL0 SL12 SBL12 VDD 0 trovane_bitcell
-XLC13 BLL nBLL REFL WL0 nWL0 RWL0 SL13 SBL13 VDD 0 trovane_bitcell
-XLC14 BLL nBLL REFL WL0 nWL0 RWL0 SL14 SBL14 VDD 0 trovane_bitcell
-XLC15 BLL nBLL REFL WL0 nWL0 RWL0 SL15 SBL15 VDD 0 trovane_bitcell
-CBLL BLL 0 90f
-CNBLL nBLL 0 90f
-RNBLL nBLL VDD 10k
-RREFL REFL VDD 10k
-
-* the other 15 columns' precharge, VREF decoupling, REF dummies and sense amplifiers
-XLP1 nBLP1 REFP1 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD1 REFP1 BLL nBLP1 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS1 nBLP1 REFP1 SAE QL1 VDD 0 trovane_sense_amp
-CLN1 nBLP1 0 25f
-CLR1 REFP1 0 25f
-XLP2 nBLP2 REFP2 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD2 REFP2 BLL nBLP2 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS2 nBLP2 REFP2 SAE QL2 VDD 0 trovane_sense_amp
-CLN2 nBLP2 0 25f
-CLR2 REFP2 0 25f
-XLP3 nBLP3 REFP3 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD3 REFP3 BLL nBLP3 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS3 nBLP3 REFP3 SAE QL3 VDD 0 trovane_sense_amp
-CLN3 nBLP3 0 25f
-CLR3 REFP3 0 25f
-XLP4 nBLP4 REFP4 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD4 REFP4 BLL nBLP4 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS4 nBLP4 REFP4 SAE QL4 VDD 0 trovane_sense_amp
-CLN4 nBLP4 0 25f
-CLR4 REFP4 0 25f
-XLP5 nBLP5 REFP5 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD5 REFP5 BLL nBLP5 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS5 nBLP5 REFP5 SAE QL5 VDD 0 trovane_sense_amp
-CLN5 nBLP5 0 25f
-CLR5 REFP5 0 25f
-XLP6 nBLP6 REFP6 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD6 REFP6 BLL nBLP6 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS6 nBLP6 REFP6 SAE QL6 VDD 0 trovane_sense_amp
-CLN6 nBLP6 0 25f
-CLR6 REFP6 0 25f
-XLP7 nBLP7 REFP7 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD7 REFP7 BLL nBLP7 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS7 nBLP7 REFP7 SAE QL7 VDD 0 trovane_sense_amp
-CLN7 nBLP7 0 25f
-CLR7 REFP7 0 25f
-XLP8 nBLP8 REFP8 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD8 REFP8 BLL nBLP8 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS8 nBLP8 REFP8 SAE QL8 VDD 0 trovane_sense_amp
-CLN8 nBLP8 0 25f
-CLR8 REFP8 0 25f
-XLP9 nBLP9 REFP9 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD9 REFP9 BLL nBLP9 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS9 nBLP9 REFP9 SAE QL9 VDD 0 trovane_sense_amp
-CLN9 nBLP9 0 25f
-CLR9 REFP9 0 25f
-XLP10 nBLP10 REFP10 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD10 REFP10 BLL nBLP10 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS10 nBLP10 REFP10 SAE QL10 VDD 0 trovane_sense_amp
-CLN10 nBLP10 0 25f
-CLR10 REFP10 0 25f
-XLP11 nBLP11 REFP11 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD11 REFP11 BLL nBLP11 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS11 nBLP11 REFP11 SAE QL11 VDD 0 trovane_sense_amp
-CLN11 nBLP11 0 25f
-CLR11 REFP11 0 25f
-XLP12 nBLP12 REFP12 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD12 REFP12 BLL nBLP12 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS12 nBLP12 REFP12 SAE QL12 VDD 0 trovane_sense_amp
-CLN12 nBLP12 0 25f
-CLR12 REFP12 0 25f
-XLP13 nBLP13 REFP13 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD13 REFP13 BLL nBLP13 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS13 nBLP13 REFP13 SAE QL13 VDD 0 trovane_sense_amp
-CLN13 nBLP13 0 25f
-CLR13 REFP13 0 25f
-XLP14 nBLP14 REFP14 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD14 REFP14 BLL nBLP14 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS14 nBLP14 REFP14 SAE QL14 VDD 0 trovane_sense_amp
-CLN14 nBLP14 0 25f
-CLR14 REFP14 0 25f
-XLP15 nBLP15 REFP15 BLL VREF PCH_B VDD 0 trovane_precharge
-XLD15 REFP15 BLL nBLP15 RWLR PCH_B VDD 0 trovane_ref_dummy
-XLS15 nBLP15 REFP15 SAE QL15 VDD 0 trovane_sense_amp
-CLN15 nBLP15 0 25f
-CLR15 REFP15 0 25f
+COLUMN_BLOCK
 
 * Row 0, RWLR, PCH_B and SAE across the columns are drawn in the cells above. The lines of rows
 * 1 to 15 carry the estimate for the other columns' cells, which are left out, and PCH_B, WLE and
@@ -196,22 +106,7 @@ CPCH PCH_B 0 6.34f
 CWLE WLE 0 6.34f
 CRWLE RWLE 0 6.34f
 
-.ic v(xcol.s0)={SUPPLY} v(xcol.sb0)=0
-.ic v(xcol.s1)=0 v(xcol.sb1)={SUPPLY}
-.ic v(xcol.s2)=0 v(xcol.sb2)={SUPPLY}
-.ic v(xcol.s3)=0 v(xcol.sb3)={SUPPLY}
-.ic v(xcol.s4)=0 v(xcol.sb4)={SUPPLY}
-.ic v(xcol.s5)=0 v(xcol.sb5)={SUPPLY}
-.ic v(xcol.s6)=0 v(xcol.sb6)={SUPPLY}
-.ic v(xcol.s7)=0 v(xcol.sb7)={SUPPLY}
-.ic v(xcol.s8)=0 v(xcol.sb8)={SUPPLY}
-.ic v(xcol.s9)=0 v(xcol.sb9)={SUPPLY}
-.ic v(xcol.s10)=0 v(xcol.sb10)={SUPPLY}
-.ic v(xcol.s11)=0 v(xcol.sb11)={SUPPLY}
-.ic v(xcol.s12)=0 v(xcol.sb12)={SUPPLY}
-.ic v(xcol.s13)=0 v(xcol.sb13)={SUPPLY}
-.ic v(xcol.s14)=0 v(xcol.sb14)={SUPPLY}
-.ic v(xcol.s15)=0 v(xcol.sb15)={SUPPLY}
+STORED_DATA
 
 .option klu
 .tran 50p STOP
@@ -219,10 +114,10 @@ CRWLE RWLE 0 6.34f
 .control
 set num_threads=1
 save v(VDD) v(clk) v(last) v(probe) v(q) v(SAE) v(PCH_B) v(nBL) v(REF) v(VREF) v(WL0) v(RWL0) v(RWLR)
-+ v(xcol.s0) v(xcol.sb0) v(xcol.xc0.rd) v(xcol.xdum.rd)
++ v(xcol.s0) v(xcol.sb0) v(xcol.xc0.rd) v(xcol.xdum.rd)EXTRA_SAVES
 run
 wrdata BENCH_waves.txt v(clk) v(SAE) v(RWL0) v(nBL) v(REF) v(xcol.s0) v(xcol.sb0) v(q) v(VREF) v(RWLR)
-+ v(PCH_B) v(xcol.xc0.rd) v(xcol.xdum.rd)
++ v(PCH_B) v(xcol.xc0.rd) v(xcol.xdum.rd)EXTRA_SAVES
 let supply = v(VDD)[0]
 let half = supply / 2
 let sense = supply / 10
@@ -262,14 +157,14 @@ meas tran vref0 find v(VREF) at=$&tpch1
 let tpch_end = tpch1 + 2.5n
 meas tran vrefmax max v(VREF) from=$&tpch1 to=$&tpch_end
 
-* '0' read, row 0 holding 0 and the others 1
-meas tran tp2 when v(probe)=half rise=2
+* '0' read, ZERO_NOTE
+meas tran tp2 when v(probe)=half rise=ZERO_RISE
 let from2 = tp2 - 0.3n
 meas tran tclk2 when v(clk)=half rise=1 from=$&from2
-meas tran tq2 when v(q)=half fall=1 from=$&tclk2
+meas tran tq2 when v(ZERO_Q)=half fall=1 from=$&tclk2
 meas tran tsae2 when v(SAE)=sense rise=1 from=$&tclk2
-meas tran nbl2 find v(nBL) at=$&tsae2
-meas tran ref2 find v(REF) at=$&tsae2
+meas tran nbl2 find v(ZERO_NBL) at=$&tsae2
+meas tran ref2 find v(ZERO_REF) at=$&tsae2
 
 let ok = 1
 if tp1 < 0 | tp2 < 0 | tclk1 < 0 | tclk2 < 0 | tq1 < 0 | tq2 < 0 | tsae1 < 0 | tsae2 < 0
@@ -305,8 +200,63 @@ end
 """
 
 
+def column_lines(name, data, suffix):
+    rows = [f"WL0{' WLO' * 15}", f"nWL0{' nWLO' * 15}", f"RWL0{' RWLO' * 15}"]
+    q = "q" + suffix.lower()
+    return [
+        f"X{name} {data} {q} nBL{suffix} REF{suffix} BL{suffix} {rows[0]}",
+        f"+ {rows[1]}",
+        f"+ {rows[2]}",
+        "+ RWLR PCH_B SAE VREF VDD 0 trovane_column",
+        f"CQ{suffix} {q} 0 5f",
+    ]
+
+
+def columns(second):
+    """The measured column, with the complement column in SLOW, and the stand-ins for the rest."""
+    first = 2 if second else 1
+    others = 16 - first
+    lines = ["* measured column"] + column_lines("COL", "d", "")
+    if second:
+        lines += [
+            "",
+            "* Second measured column, holding the complement, for the '0' read. Its D is high, so a",
+            "* write that fires in the read flips the '0'. Its cells on rows 1 to 15 add to the load of",
+            "* those lines, which only the first read drives.",
+        ]
+        lines += column_lines("COLZ", "VDD", "Z")
+    lines += ["", f"* the other {others} columns' cells on row 0"]
+    lines += [f"XLC{c} BLL nBLL REFL WL0 nWL0 RWL0 SL{c} SBL{c} VDD 0 trovane_bitcell" for c in range(first, 16)]
+    lines += ["CBLL BLL 0 90f", "CNBLL nBLL 0 90f", "RNBLL nBLL VDD 10k", "RREFL REFL VDD 10k", ""]
+    lines.append(f"* the other {others} columns' precharge, VREF decoupling, REF dummies and sense amplifiers")
+    for c in range(first, 16):
+        lines += [
+            f"XLP{c} nBLP{c} REFP{c} BLL VREF PCH_B VDD 0 trovane_precharge",
+            f"XLD{c} REFP{c} BLL nBLP{c} RWLR PCH_B VDD 0 trovane_ref_dummy",
+            f"XLS{c} nBLP{c} REFP{c} SAE QL{c} VDD 0 trovane_sense_amp",
+            f"CLN{c} nBLP{c} 0 25f",
+            f"CLR{c} REFP{c} 0 25f",
+        ]
+    return "\n".join(lines)
+
+
+def stored_data(second):
+    """Row 0 at 1 and the others at 0 in the measured column, the complement in the second."""
+    lines = []
+    for name, one in [("xcol", True)] + ([("xcolz", False)] if second else []):
+        if second:
+            lines.append(f"* {name}: row 0 at {int(one)}, the others at {int(not one)}")
+        for row in range(16):
+            high = (row == 0) == one
+            stored, inverse = ("{SUPPLY}", "0") if high else ("0", "{SUPPLY}")
+            lines.append(f".ic v({name}.s{row})={stored} v({name}.sb{row})={inverse}")
+    return "\n".join(lines)
+
+
 def deck(bench):
-    text = TEMPLATE.replace("BENCH", bench)
+    second = bench == "read_slow"
+    text = TEMPLATE.replace("COLUMN_BLOCK", columns(second)).replace("STORED_DATA", stored_data(second))
+    text = text.replace("BENCH", bench)
     for key, value in MODES[bench].items():
         text = text.replace(key, value)
     return text
