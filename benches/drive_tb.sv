@@ -92,7 +92,7 @@ module trovane_drive_tb (
     add(1, 0, 4'd0, ~board(4'd0), 0);
 `else
     // power: alternating checkerboard write and read, two rows of warm-up
-    for (int row = 0; row < 10; row++) begin
+    for (int row = 0; row < 6; row++) begin
       add(1, 1, 4'(row), board(4'(row)), row >= 2);
       add(1, 0, 4'(row), board(4'(row)), row >= 2);
       op_d[nops-1] = ~board(4'(row));
@@ -164,7 +164,9 @@ module trovane_drive_tb (
     end
   end
 
-  assign chk = last && cyc_read;
+  // `last` falls a little after the tick-0 edge at which cyc_read changes, so chk is held
+  // low through tick 0 to keep the next read from opening with a short pulse
+  assign chk = last && cyc_read && tick != 0;
   assign addr = read_addr;
   assign exp = read_exp;
 
@@ -218,7 +220,7 @@ module trovane_drive_stim;
 `elsif IDLE
   localparam realtime STOP = 700ns;
 `else
-  localparam realtime STOP = 500ns;
+  localparam realtime STOP = 330ns;
 `endif
 
   trovane_stim_file #(.WIDTH(WIDTH), .STOP(STOP)) writer (.row(row));

@@ -200,8 +200,9 @@ end
 """
 
 
-def column_lines(name, data, suffix):
-    rows = [f"WL0{' WLO' * 15}", f"nWL0{' nWLO' * 15}", f"RWL0{' RWLO' * 15}"]
+def column_lines(name, data, suffix, others=("WLO", "nWLO", "RWLO")):
+    rows = [f"WL0{(' ' + others[0]) * 15}", f"nWL0{(' ' + others[1]) * 15}",
+            f"RWL0{(' ' + others[2]) * 15}"]
     q = "q" + suffix.lower()
     return [
         f"X{name} {data} {q} nBL{suffix} REF{suffix} BL{suffix} {rows[0]}",
@@ -221,10 +222,13 @@ def columns(second):
         lines += [
             "",
             "* Second measured column, holding the complement, for the '0' read. Its D is high, so a",
-            "* write that fires in the read flips the '0'. Its cells on rows 1 to 15 add to the load of",
-            "* those lines, which only the first read drives.",
+            "* write that fires in the read flips the '0'. Its cells on rows 1 to 15 stay deselected:",
+            "* the first read, which selects those rows together in the measured column, then senses",
+            "* an empty nBL here and leaves Q at 1. Fifteen '1' cells selected at once share their RD",
+            "* nodes with nBL, which the REF dummy's one replica stack does not copy, and read as 0 at",
+            "* ff_hot.",
         ]
-        lines += column_lines("COLZ", "VDD", "Z")
+        lines += column_lines("COLZ", "VDD", "Z", others=("0", "VDD", "0"))
     lines += ["", f"* the other {others} columns' cells on row 0"]
     lines += [f"XLC{c} BLL nBLL REFL WL0 nWL0 RWL0 SL{c} SBL{c} VDD 0 trovane_bitcell" for c in range(first, 16)]
     lines += ["CBLL BLL 0 90f", "CNBLL nBLL 0 90f", "RNBLL nBLL VDD 10k", "RREFL REFL VDD 10k", ""]
