@@ -91,10 +91,11 @@ module trovane_drive_tb (
     add(1, 1, 4'd0, board(4'd0), 0);
     add(1, 0, 4'd0, ~board(4'd0), 0);
 `else
-    // power: alternating checkerboard write and read, two rows of warm-up
-    for (int row = 0; row < 6; row++) begin
-      add(1, 1, 4'(row), board(4'(row)), row >= 2);
-      add(1, 0, 4'(row), board(4'(row)), row >= 2);
+    // power: alternating checkerboard write and read, one row of warm-up, then a row of
+    // each parity, which is one whole period of the pattern
+    for (int row = 0; row < 3; row++) begin
+      add(1, 1, 4'(row), board(4'(row)), row >= 1);
+      add(1, 0, 4'(row), board(4'(row)), row >= 1);
       op_d[nops-1] = ~board(4'(row));
     end
 `endif
@@ -220,7 +221,7 @@ module trovane_drive_stim;
 `elsif IDLE
   localparam realtime STOP = 700ns;
 `else
-  localparam realtime STOP = 330ns;
+  localparam realtime STOP = 190ns;
 `endif
 
   trovane_stim_file #(.WIDTH(WIDTH), .STOP(STOP)) writer (.row(row));

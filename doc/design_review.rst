@@ -22,7 +22,9 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - blocks power_fast
      - About ten flip-flops on the free clock; SLOW's divide by five and the tick-0 samples behind a
        dlclkp clock gate.
-     - power bench, controller as extracted kit cells: 0.491 mW at tt on the schematic column (the controller 0.341 mW, the macro 0.149 mW). With the drawn cells extracted the clean-clone CI run of the previous revision gave 0.542 mW (macro 0.201 mW). Three attempts followed (doc/failures/power_fast-drawn-column.md). The reset pair now runs behind its own clock gate, which leaves 13 flip-flops on the free clock, and the clean-clone CI run of this revision gives 0.518 mW (macro 0.201 mW, controller 0.318 mW, 0 errors in its own reads). Halving the sense amplifier's latch NMOS or its input pair saves 10 to 13 uW but raises the offset sigma to 12.7 to 13.3 mV at ff_hot, so neither is kept. power_fast stays missed and pending, and its analysis asks for a decision at review.
+     - power bench, controller as extracted kit cells. The controller of the corners landing, with
+       13 free-clock flip-flops, put power_fast at 0.518 mW with the drawn cells extracted. The
+       split controller (L12, L13) gives 0.494 mW at tt (clean-clone CI run).
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
@@ -35,27 +37,37 @@ schematic at the corner given. A run that has not been made yet is marked so.
        3 ns late at ss_cold and 1.40 V.
      - blocks pattern_slow
      - A and D change only from the SAE-off tick to the cycle end. The pattern benches move them on
-       the first tick allowed (FAST tick 3, SLOW tick 10).
+       the first tick allowed (FAST tick 3, SLOW tick 15 since the split controller).
      - pattern_fast and pattern_slow: pattern_fast met at tt with 0 failing bits of 512, pattern_slow met at tt and ss_cold at 1.40 V (``signoff sim ... pattern_fast --corner tt``). The other corners run in CI.
    * - 4
      - At ss_n40C_1v40 a flip-flop with one AND2 before it needs 2.65 ns against a 2.38 ns tick.
      - blocks ctrl_setup_slack
      - At most one gate before each 400 MHz flip-flop; mode decodes registered a tick early.
-     - Unmet. ``make sta`` (OpenSTA, clock propagated, 5 % derate) prints -1.180 ns of setup slack at ss_n40C_1v40, because the outputs still sit behind two or three gates (see L7). The OpenROAD flow is not built yet, so ctrl_setup_slack stays pending.
+     - ``make sta`` (OpenSTA, clock propagated, 5 % derate) on the split controller (L12): 0.274 ns
+       of setup slack at ss_n40C_1v40, where only the prescaler and the step gate's enable see
+       every edge. The OpenROAD flow is not built yet, so ctrl_setup_slack stays pending.
    * - 5
      - Reset released inside the removal window lets counter bits leave reset on different edges;
        the ring loses its token and the macro stops.
      - stuck state
      - Reset asserted at once, released through two flip-flops; every illegal counter state returns
        to idle within one cycle.
-     - ctrl_reset (Icarus, 32 resets released at every phase, 4,539 edges checked) prints 0 unknown outputs. The reset pair runs behind its own clock gate and a buf_2 drives the release, so ``make sta`` gives removal slack of 0.539 ns at ss_n40C_1v40 and 0.201 ns at ff_n40C_1v95, and recovery slack of 0.677 ns at ss_n40C_1v40. The illegal-state cases of the self-checking ctrl_bench are not built yet.
+     - ctrl_reset (Icarus, 32 resets released at every phase, 4,539 edges checked) prints 0 unknown
+       outputs. The split controller keeps the sequencer's gate shut from reset until at least four
+       ticks after rst_n rises, so its registers never see the release near an edge and no
+       synchroniser is needed (L20). The three state bits code all eight states, so the sequencer
+       has no illegal state; the prescaler's three illegal states return to its loop within two
+       ticks. The illegal-state cases of the self-checking ctrl_bench are not built yet.
    * - 6
      - At ss_n40C_1v28 no sky130_fd_sc_hd flip-flop meets a 2.5 ns tick, so SLOW at 1.30 V can't
        run from this controller.
      - stretch row
      - None. The row is expected unmet at ss_cold and sf_cold, and since the pattern benches run the
        controller's RTL it judges the macro alone at 1.30 V.
-     - pattern_slow_1v30 is met at every corner on the macro with the controller's RTL (clean-clone CI run). ctrl_tran_slow at vdd_slow = 1.30 V keeps its ticks at tt, ff_hot and fs_hot and runs no SLOW cycle at ss_cold and sf_cold, as expected.
+     - pattern_slow_1v30 is met at every corner on the macro with the controller's RTL (clean-clone
+       CI run). The split controller at vdd_slow = 1.30 V (ctrl_tran_slow, ``signoff sim ... --at
+       vdd_slow=1.30``, outside CI) keeps every tick at tt, ff_hot and fs_hot and runs no cycle at
+       ss_cold and sf_cold, as expected.
    * - 7
      - A row driver with an active-high PCH port, wired to PCH_B, would block every RWL and read
        every '0' as 1.
@@ -102,7 +114,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
      - misuse in the product
      - The controller's ``last`` output is high through the last tick of every cycle. A, D, EN, WE
        and stopping the clock are specified against it, and every bench is driven from it.
-     - ``last`` is a controller output (high in FAST tick 7 and SLOW tick 39). The pattern sequencers and the stimulus of read_access, power and idle take their ticks from it, and ctrl_tran holds its edges to the table on extracted cells.
+     - ``last`` is a controller output (high in FAST tick 7 and SLOW ticks 35 to 39). The pattern sequencers and the stimulus of read_access, read_slow, power and idle take their ticks from it, and ctrl_tran holds its edges to the table on extracted cells.
 
 Review of the first landing
 ---------------------------
@@ -128,13 +140,10 @@ revision at the corner named, unless the row says otherwise.
      - blocks SLOW at 1.40 V cold
      - No set flip-flop and no inverter in the Johnson loop (Q_N to D), the block gate opens in
        phase 6, and ctrl_tran_slow runs SLOW at {vdd_slow}.
-     - Open. ctrl_tran_slow prints 0 tick errors at tt, ff_hot and fs_hot and counts 12 and 7 at
-       ss_cold and sf_cold (clean-clone CI run), where ``rwle`` and ``wle`` fall a tick late, ``sae`` rises a tick late and
-       ``pch_b`` stays high. Row ctrl_ticks_slow is pending. At vdd_slow = 1.30 V the controller
-       runs no SLOW cycle at ss_cold and sf_cold and keeps its ticks at the other three corners.
-       A third structure (FAST phase decodes on the outputs, SLOW output registers) needed 17
-       free-clock flip-flops and 0.515 mW and still left -2.16 ns at ss_n40C_1v40
-       (doc/failures/ctrl-setup-attempt3.md), so three attempts are recorded.
+     - Met with the split controller (L12): ctrl_tran_slow runs SLOW at {vdd_slow} and prints
+       0 tick errors at every corner, ss_cold and sf_cold at 1.40 V included (clean-clone
+       CI run). The three attempts within the old structure are recorded in doc/failures
+       (ctrl-one-gate-depth, ctrl-setup-ss-1v40, ctrl-setup-attempt3).
    * - L2
      - The '1' margin at the sense instant was 58 mV at tt and 46 mV at ff_hot. The 16 REF samplers
        bumped VREF through the bench's 500 ohm source when PCH_B rose (16 mV lost at tt), and the
@@ -183,9 +192,8 @@ revision at the corner named, unless the row says otherwise.
      - corrupts data at a mode change
      - SPD is sampled with EN and WE at the edge at which ``last`` rises, and the README's rule says
        so.
-     - ctrl_tran (FAST at {vdd}) and ctrl_tran_slow change SPD inside the last tick and across a
-       clock stop and check that it acts one cycle later: 0 tick errors at every corner in FAST,
-       and at tt, ff_hot and fs_hot in SLOW.
+     - ctrl_tran (at {vdd}) changes SPD inside a last tick both ways and ctrl_tran_slow changes EN
+       and WE across a clock stop; each change acts at the next tick 0, with the tick errors of L12.
    * - L7
      - OpenSTA on the first landing's netlist at ss_n40C_1v40 gave setup slack down to -2.15 ns
        (dfstp_1, two-level gates a22o, a32o, a221o and o311a).
@@ -193,9 +201,9 @@ revision at the corner named, unless the row says otherwise.
      - No set flip-flop is left, and ``make sta`` runs OpenSTA at ss_n40C_1v40 and ff_n40C_1v95. No
        one-gate form of ``rwle``, ``pch_b`` and ``sae`` was found within 15 free-clock
        flip-flops, so synthesis maps them to two or three levels.
-     - Open. ``make sta``: setup -1.180 ns (``j1_reg`` to ``pch_b``) and hold 0.183 ns at
-       ss_n40C_1v40, setup 1.427 ns and hold 0.149 ns at ff_n40C_1v95. The same netlist has
-       0.485 ns of setup slack at ss_n40C_1v60, so FAST keeps its ticks at every corner.
+     - ``make sta`` on the split controller: setup and hold slack of 0.274 and 0.280 ns at ss_n40C_1v40 (SLOW), 0.160 and 0.572 ns at
+       ss_n40C_1v60 and 1.059 and 0.195 ns at ff_n40C_1v95. The sequencer's windows are one kit cell past
+       its registers, and the SLOW decodes have five ticks.
    * - L8
      - Samples of EN and WE behind the early block gate were taken at the edge at which ``last``
        rises while the user rule let them change until tick 0, so WE dropped inside the last tick
@@ -203,26 +211,129 @@ revision at the corner named, unless the row says otherwise.
      - corrupts data
      - EN, WE and SPD are sampled together at the edge at which ``last`` rises, into free-clock
        flip-flops, and the README gives that edge.
-     - ctrl_tran and ctrl_tran_slow change EN and WE inside the last tick: the change acts one cycle
-       later, with 0 tick errors where the controller keeps its ticks (L1).
+     - ctrl_tran and ctrl_tran_slow change EN and WE 1.5 ns after the edge at which ``last`` rises,
+       and the change acts one cycle later, with the tick errors of L12. In the split controller the
+       samples sit behind the cycle gate, and STA holds them to the README's 1.0 ns rule (L19).
    * - L9
      - An ideal-clock STA leaves out the clock gate's own delay (0.58 ns at ss_n40C_1v40).
      - blocks ctrl_setup_slack
      - ``make sta`` propagates the clock through both gates. The one exception is a multicycle of
        two from the gated registers to the free ones, because every decode that reads them one tick
        after they change is masked there or gives the same value either way.
-     - ``make sta`` as in L7. The exception and its reason are in scripts/sta_ctrl.tcl. OpenSTA does not check the masking argument itself, and no path-by-path proof of it is on record.
+     - ``make sta`` propagates the clock through the step and cycle gates. The exceptions and their
+       reasons are in rtl/trovane_ctrl.sdc (L20); OpenSTA does not check the reasons themselves.
    * - L10
      - A Q_N rises 0.55 ns after Q at ss_n40C_1v40, so a gate fed by Q_N misses setup.
      - blocks ctrl_setup_slack
      - Gates take Q pins only. A Q_N drives a D pin directly, as in the Johnson loop.
-     - The synthesised netlist has no Q_N on a gate input. The worst path of ``make sta`` starts at
-       a Q pin.
+     - On the 400 MHz paths of SLOW (the prescaler, the marker and the step gate's enable) gates
+       take Q pins only. In the sequencer, which has five ticks at 1.40 V and is timed with both
+       modes at ss_n40C_1v60, the state registers' Q_N pins feed the next state, the windows and
+       ``last``, and ``make sta`` times those paths.
    * - L11
      - A decode of a gated bit and a Johnson bit pulses at the start of SLOW ticks 7 and 15, long
        enough to write a row or fire SAE.
      - corrupts data in SLOW
      - Every output, ``last`` included, is registered. The mode and block registers reach the
        outputs only through the output flip-flops.
-     - ctrl_tran_slow checks that each output's last rising edge is the expected one, so a stray
-       pulse fails it: 0 errors at tt, ff_hot and fs_hot.
+     - The split controller has no such pulse: its windows are one kit cell past registers that all
+       change on the same step clock, and each rises and falls with one bit that no other input of
+       its cell contradicts. ctrl_tran_slow checks that each output's last rising edge is the
+       expected one, so a stray pulse fails it.
+
+Review of the corners landing and the split controller
+-------------------------------------------------------
+
+The corners landing left ctrl_ticks_slow, read_margin_slow and power_fast pending and CI near its
+time limit. The controller was re-planned, split by clock, and a reading of the split added L16 to
+L20. Figures are from the clean-clone CI run of this revision (drawn cells extracted, the kit's
+cells extracted, the predecoders, row drivers and control drivers on the schematic) and from
+``make sta``, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and what it shows
+   * - L12
+     - Counting SLOW's 40 ticks on 400 MHz registers needs two or three gate levels for the SLOW
+       decodes, and only one fits in a tick at 1.40 V, so the transistor controller lost its SLOW
+       ticks at ss_cold and sf_cold.
+     - blocks SLOW at 1.40 V cold
+     - SLOW runs FAST's eight states, each stretched to five ticks by a clock gate that a
+       divide-by-five prescaler opens. Only the prescaler and the gate's enable run at 400 MHz in
+       SLOW, each through one gate. SLOW ticks are 0, 5, 10, 15 and 35 to 39.
+     - ``make sta``: setup and hold slack of 0.274 and 0.280 ns at ss_n40C_1v40 (SLOW), 0.160 and 0.572 ns at
+       ss_n40C_1v60 and 1.059 and 0.195 ns at ff_n40C_1v95. ctrl_tran_slow prints 0 tick errors at every corner and
+       ctrl_tran 0. read_slow gives read_margin_slow of 95.6, 96.2, 89.2, 95.8, 94.3 mV at tt, ss_cold,
+       ff_hot, sf_cold and fs_hot.
+   * - L13
+     - power_fast was 0.518 mW with the drawn cells extracted, 0.318 mW of it the controller, whose
+       13 free-clock flip-flops saw every 400 MHz edge.
+     - binding row missed
+     - In FAST only the held prescaler, its marker and the sequencer's five registers see every
+       edge. The samples, the mode and the reset path sit behind a second gate that passes two
+       edges a cycle, and PCH_B, WLE, RWLE and ``last`` are one kit cell past the state registers
+       (doc/failures/ctrl-split-output-windows.md). Stopping the prescaler's clock in FAST was
+       tried and not kept (doc/failures/power_fast-prescaler-gate.md).
+     - power at tt: 0.494 mW (macro 0.203 mW, controller 0.291 mW), with 0 errors in
+       the bench's own reads. An OpenSTA estimate with the activity of an Icarus run of alternating
+       FAST writes and reads gives the controller 0.257 mW at tt.
+   * - L14
+     - CI took 57 minutes (307 CPU-minutes), with no room for the model and the flow.
+     - CI over its limit
+     - idle stores its pattern by initial conditions and writes and reads one row before the clock
+       stops; read_slow reads two complementary columns at once, so one SLOW read gives the '1'
+       and the '0' read; the power bench averages over four write and read pairs; the controller
+       benches start from a reset that lasts one state.
+     - doc/cpu_time.md: the clean-clone CI run took 48 minutes.
+   * - L15
+     - The crossings were run before the column was drawn.
+     - corners not closed on the drawn column
+     - ``make crossings`` again on the extracted cells with the split controller.
+     - doc/crossings.md, rewritten from those runs.
+   * - L16
+     - A mode loaded at the start of state 7 reached the prescaler and the gate a state early, so
+       cycles around a change of SPD ran 36 ticks, and a reset came out in FAST.
+     - breaks the user rule at a mode change
+     - SPD is sampled as ``last`` rises and loaded into the mode at tick 0; FAST holds the
+       prescaler at 000, its state at tick 0, so a SLOW cycle after a change starts on the
+       prescaler's first tick; reset puts the mode at SLOW.
+     - ctrl_tran changes SPD from FAST to SLOW and back inside last ticks and counts every cycle
+       that is not exactly 8 or 40 ticks; ctrl_tran_slow releases reset with SPD low. Both print
+       the tick errors of L12. In the RTL (tests/test_ctrl_benches.py, Icarus) every tick 0 of both
+       plans falls on the clock edge the generator expects.
+   * - L17
+     - The trial's power estimate used OpenSTA's default activity, which gives a clock gate's
+       output no switching.
+     - margin on a binding row
+     - Power is checked on transistors in the power bench, and estimated beforehand with the
+       activity of an Icarus run read into OpenSTA (read_vcd).
+     - as L13.
+   * - L18
+     - A combinational SAE window arrives 1.17 ns later than a registered one at ss_n40C_1v60.
+     - margin on read_access
+     - SAE is registered on the step clock from the wordline window one state earlier.
+     - read_access: 3.85, 4.69, 3.52, 4.33, 4.26 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+   * - L19
+     - Read and write decoded from the pins into two registers could both take a WE edge inside
+       their setup window, so WLE and RWLE rose together.
+     - corrupts data
+     - One sample register a pin, behind the cycle gate; read and write are decoded after them.
+     - ``make sta`` holds EN, WE and SPD to 1.0 ns of setup and hold around the sampling edge
+       (the README's rule); STA needs at most 0.15 ns of setup and 0.72 ns of hold. ctrl_tran and
+       ctrl_tran_slow change EN and WE 1.5 ns after the sampling edge.
+   * - L20
+     - An STA of the split controller would not be clean at ss_n40C_1v40: the outputs checked
+       against the next 400 MHz edge, and the reset path's timing.
+     - blocks ctrl_setup_slack and the flow rows
+     - rtl/trovane_ctrl.sdc makes the step gate's output a generated clock with one edge in five
+       at ss_n40C_1v40, with the mode held at SLOW. Reset needs no exception of the trial's kind:
+       it acts without a synchroniser while the step gate is shut, and rst_n is a false path with
+       that reason. Each exception in the file says why its path has the time.
+     - ``make sta`` as in L12, with no recovery, removal, pulse width or clock gating violation at
+       the three corners. The OpenROAD flow is not built yet.

@@ -118,8 +118,7 @@ module trovane_ctrl (
     // and 2, `last` in state 7. The word-line and precharge windows rise with bit 1
     // and fall with bit 2 or SAE, through one kit cell each. SAE is registered from
     // the word-line window one state earlier, so it leaves its register with the
-    // step clock's own delay: a decode rising through series PMOS reached the pins
-    // 2.2 ns after the clock at ss_n40C_1v60.
+    // step clock's own delay and read access gains no decode.
     logic sae_n, read_window_n;
 
     sky130_fd_sc_hd__dfrbp_1 sae_reg (.CLK(step_clk), .D(rwle), .RESET_B(rst_sync_n),

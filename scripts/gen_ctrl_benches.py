@@ -72,7 +72,7 @@ def common(title, stimulus, stop, saves, checked=False, initial=()):
     return lines
 
 
-POWER_READS = 6
+POWER_READS = 3
 
 # The idle clock stops about 70 ns in. At ff_hot the macro's current still falls by about
 # 1.5 % from the first 100 ns after the stop to the next, and by 0.2 % from 300 ns on.
@@ -85,14 +85,14 @@ def power():
     lines = common(
         "trovane power, FAST, alternating checkerboard write and read",
         "drive_power.txt",
-        "320n",
+        "180n",
         "v(VDDC) v(probe) v(last) v(chk) v(addr3) v(addr2) v(addr1) v(addr0) i(VDD) i(VDDC) "
         + " ".join(f"v(q{i}) v(x{i})" for i in range(16)),
         checked=True,
     )
     lines += [
         "",
-        "* four write and read pairs after two pairs of warm-up",
+        "* two write and read pairs, one of each parity, after one pair of warm-up",
         "meas tran tfrom when v(probe)=half rise=1",
         "meas tran tto when v(probe)=half fall=1",
         "meas tran imacro avg i(VDD) from=$&tfrom to=$&tto",

@@ -8,7 +8,7 @@ from deck_parts import bits, input_buffers, macro, read_check
 
 # reads in each run: the checkerboard read back, then the inverse, once per row
 READS = {"fast": 32, "slow": 8}
-STOP = {"fast": "1400n", "slow": "1850n"}
+STOP = {"fast": "1340n", "slow": "1730n"}
 SUPPLY = {"fast": "vdd", "slow": "vdd_slow"}
 
 

@@ -6,26 +6,58 @@ cell's second inverter in the selected row only, so the write driver never fight
 separate read port (a read-wordline device stacked on a pull-down gated by the stored node)
 discharges the read bitline nBL without touching the cell's nodes. Because a write opens every loop
 in its row, a word is a whole row and each column has its own sense amplifier and write driver. A
-SystemVerilog controller counts a 400 MHz clock and places precharge, the wordline pulse and sense
-enable on its ticks: 8 ticks a cycle in FAST (50 MHz, 1.62 to 1.98 V) and 40 in SLOW (10 MHz, 1.40
-to 1.98 V), chosen by the SPD pin.
+SystemVerilog controller on a 400 MHz clock steps through eight states and places precharge, the
+wordline pulse and sense enable on them: one tick (2.5 ns) a state in FAST (50 MHz, 1.62 to
+1.98 V) and five ticks a state in SLOW (10 MHz, 1.40 to 1.98 V), chosen by the SPD pin.
 
 ```
  clk400 rst_n spd en we          A[3:0]            D[15:0]                VREF
      |                              |                  |                    |
  +---v-------------+         +------v------+   +-------v--------------------v-----+
  | trovane_ctrl    |  last   | predecoders |   | 16 columns, each:                |
- | Johnson counter +-------> |  2 x (2->4) |   |  write driver -> BL              |
- | 400 MHz, kit    |         +------+------+   |  16 ten-transistor cells         |
- | cells           |                |          |  precharge on nBL, VREF -> REF,  |
- +--+---+---+---+--+         +------v------+   |  VREF decoupling                 |
-    |   |   |   |            | 16 row      |==>|  REF dummy: 15 off read ports    |
+ | /5 prescaler,   +-------> |  2 x (2->4) |   |  write driver -> BL              |
+ | gate, 8-state   |         +------+------+   |  16 ten-transistor cells         |
+ | sequencer, kit  |                |          |  precharge on nBL, VREF -> REF,  |
+ | cells           |         +------v------+   |  VREF decoupling                 |
+ +--+---+---+---+--+         | 16 row      |==>|  REF dummy: 15 off read ports    |
     |   |   |   |            | drivers and |   |  and a replica stack on RWLR     |
     |   |   |   +----------->| one replica |   |  StrongARM sense amp nBL vs REF  |
     |   |   +---- WLE ------>| row (RWLR)  |   |  -> Q                            |
     |   +-------- RWLE ----->+-------------+   +----------------+-----------------+
     +--- PCH_B, SAE through the control drivers to the columns  v Q[15:0]
 ```
+
+## Controller
+
+The controller (rtl/trovane_ctrl.sv) is split by clock. Only a divide-by-five prescaler and its
+marker run on the free 400 MHz clock, and they enable a clock gate for everything else. In FAST the
+gate passes every edge and the prescaler is held, so the sequencer steps once a tick. In SLOW the
+gate passes one edge in five, so each state lasts five ticks, and at 1.40 V only the prescaler and
+the gate's enable have to close within one tick, each through one single-stage gate.
+
+| part | clock | what it holds |
+|---|---|---|
+| prescaler | free clock | three flip-flops stepping 000, 001, 011, 110, 100 through one nor2, held at 000 in FAST and in reset |
+| marker | free clock | low in the prescaler's last tick, registered from one nand2; with FAST it enables the step gate through one nand2b |
+| sequencer state | step gate | three Gray-coded bits, one of which changes at every step; reset puts them in state 6, between cycles |
+| SAE | step gate | the wordline window one state earlier, so SAE leaves a register |
+| EN, WE and SPD samples, mode | cycle gate | a second gate, open in states 6 and 7, loads the samples at the step into state 7 and the mode at the step into state 0 |
+
+WLE, RWLE and `last` are one kit cell past the state registers, and PCH_B two (the read window
+and SAE). Each rises and falls with one state bit or SAE while the other inputs of its cells hold
+still, so none can glitch. Read and write are decoded from the samples, which change only at the
+step into state 7, where every window is shut. The mode reaches the prescaler and the gate at
+tick 0, so every cycle is exactly 8 or 40 ticks, on both sides of a change of SPD too. Reset needs
+no synchroniser, because it forces SLOW and holds the prescaler, which keeps the step gate shut
+until at least four ticks after rst_n rises.
+
+`make sta` runs OpenSTA on the synthesised netlist with rtl/trovane_ctrl.sdc, the clock propagated
+through the gates and a 5 % derate: at ss_n40C_1v40 in SLOW alone (the step gate's output a
+generated clock with one edge in five), and at ss_n40C_1v60 and ff_n40C_1v95 in both modes. The
+flow will read the same constraint file. Its exceptions, each with its reason there, are a
+multicycle of two from the read and write samples (they change where every window is shut), the
+edges of state bits that reach a window or `last` only in steps where another input of the cell
+already holds it low, and rst_n (released while the step gate is shut).
 
 ## Read path
 
@@ -103,49 +135,41 @@ rows as "on the schematic".
 |---|---|---|---|---|---|---|
 | pattern_fast (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | pattern_slow at vdd_slow (failing bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read_access (ns) | at most 6 | 3.69 | 4.44 | 3.38 | 4.14 | 4.03 |
-| read_margin, FAST (mV, own row) | at least 75 | 93.0 | 94.4 | 91.1 | 94.8 | 93.9 |
-| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 95.6 | 96.8, early sense | 91.0 | no figure | 94.6 |
+| read_access (ns) | at most 6 | 3.85 | 4.69 | 3.52 | 4.33 | 4.26 |
+| read_margin, FAST (mV, own row) | at least 75 | 91.5 | 95.0 | 90.9 | 94.6 | 93.9 |
+| read_margin_slow, at vdd_slow (mV, own row) | at least 75 | 95.6 | 96.2 | 89.2 | 95.8 | 94.3 |
 | write_time (ns) | at most 1.5 | 0.311 | 0.432 | 0.252 | 0.393 | 0.389 |
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 511 | 503 | 492 | 396 | 536 |
 | sa_offset, sigma (mV) | at most 15 | 9.7 | 8.8 | 10.2 | 8.8 | 9.6 |
-| idle_current (uA) | at most 15 | | | 2.38 | | |
-| power_fast (mW) | at most 0.5 | 0.518, missed | | | | |
-| ctrl_ticks, FAST at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 12, no figure | 0 | 7, no figure | 0 |
+| idle_current (uA) | at most 15 | | | 2.32 | | |
+| power_fast (mW) | at most 0.5 | 0.494 | | | | |
+| ctrl_ticks, at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | core_read, drawn column extracted (failing bits, signoff/core.toml) | 0 | 0 | 0 | 0 | | |
 
 ctrl_reset prints 0 unknown outputs. The planted nWL-polarity fault fails write_time, and the
 planted layout fault (the write driver's BL via left out) fails LVS, as they should. The drawn
-column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS), and
-its Q follows SAE by 0.48 ns at tt, 0.74 ns at ss_cold and 0.36 ns at ff_hot in core_read.
+column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS).
 
-The '0' margin (REF minus nBL when SAE fires) is 1270 to 1576 mV in FAST, and the 16 samplers
-move VREF by 2.2 to 5.6 mV as PCH_B rises. The stretch row read_access_4ns is met at tt and ff_hot
-only; the drawn sense amplifier decides in 0.76 ns at ss_cold against its schematic's 0.62 ns
-(sa_decide, `signoff sim` with the sense amplifier extracted, outside CI).
+power_fast is 0.494 mW at tt, 0.203 mW of it the macro and 0.291 mW the controller, and the
+bench's own reads of the checkerboard count 0 errors. With the activity of an Icarus run of
+alternating FAST writes and reads read into OpenSTA, the controller comes to 0.257 mW at tt, so
+the transistors add about 13 %, mostly the junction capacitance of the extracted cells. The
+margin to the limit is small. Stopping the prescaler's clock in FAST would save 42 uW more but
+costs the FAST windows their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
+
+The '0' margin (REF minus nBL when SAE fires) is 1252 to 1577 mV in FAST, and the 16 samplers move VREF
+by 2.2 to 5.6 mV as PCH_B rises. SAE now leaves a register behind the sequencer's gate, which adds that
+gate's delay to read access, and the stretch row read_access_4ns is met at tt and ff_hot only.
 pattern_slow_1v30 is met at every corner on the macro with the controller's RTL. The transistor
-controller itself runs no SLOW cycle at 1.30 V at ss_cold and sf_cold, which no sky130_fd_sc_hd
+controller at vdd_slow = 1.30 V (ctrl_tran_slow, `--at vdd_slow=1.30`, outside CI) keeps its ticks
+at tt, ff_hot and fs_hot and completes no cycle at ss_cold and sf_cold, which no sky130_fd_sc_hd
 flip-flop can do at 400 MHz there.
 
-Three rows are unmet and stand in signoff/pending. power_fast is 0.518 mW at tt (macro 0.201 mW,
-controller 0.318 mW). The extracted wiring of the column's lines and of the sense amplifier took
-the macro 51 uW over what the schematic's wire estimate gave. Three attempts are recorded
-(doc/failures/power_fast-drawn-column.md and the notes it lists). Moving the reset pair behind a
-clock gate of its own took 24 uW out of the controller and is kept. Halving the sense amplifier's
-latch NMOS or its input pair saves 10 to 13 uW but raises its offset sigma to about 13 mV at
-ff_hot on the schematic, so neither is kept. In a copy of the power bench with one supply per kind
-of block (tt, drawn cells extracted, run outside CI on the revision before the reset gate), the 16
-sense amplifiers took 83 uW, and the controller's free-clock flip-flops take most of its 0.318 mW,
-so the row needs a decision at review on the offset budget or the controller. The transistor controller loses its SLOW ticks at
-1.40 V at ss_cold and sf_cold (ctrl_ticks_slow): its log counts 12 and 7 edges off, and the row has
-no figure there because the second PCH_B edge never comes. OpenSTA (`make sta`) shows why: at
-ss_n40C_1v40 the setup slack is -1.18 ns, because rwle, wle, pch_b and sae still sit behind two or
-three gates. Three design attempts are recorded in doc/failures (ctrl-one-gate-depth,
-ctrl-setup-ss-1v40, ctrl-setup-attempt3), and none fits within the plan's 15 free-clock
-flip-flops. Because of it, read_slow gets no complete read at sf_cold, and at ss_cold its SAE
-rises early, so read_margin_slow has no valid figure at the two cold corners. The timed model and
-the controller's bench and flow are not built yet, and their rows stand in signoff/pending as well.
+`make sta` on this revision gives setup and hold slack of 0.274 and 0.280 ns at ss_n40C_1v40
+(SLOW), 0.160 and 0.572 ns at ss_n40C_1v60 and 1.059 and 0.195 ns at ff_n40C_1v95, with no other
+violation. The timed model and the controller's self-checking bench and flow are not built yet,
+and their rows stand in signoff/pending, with the stretch rows that are not met.
 
 The crossings of the lowest supply of each mode with slow-cold and fast-hot process are in
 doc/crossings.md.
@@ -162,13 +186,23 @@ takes the same RWL edge as nBL from the replica row.
 
 ## How the benches treat the controller
 
-A whole-macro run with the controller as transistors costs about 20 CPU-minutes, so the two pattern
+A whole-macro run with the controller as transistors costs about a CPU-minute for every 30 ns
+simulated (the power bench's 320 ns take about 16), so the two pattern
 benches replay the controller's RTL instead. Icarus runs the RTL and the pattern sequencer at build
 time, and ngspice reads their outputs as XSPICE d_source files through kit buffers with real edges.
-That replay hides the controller's own timing, so ctrl_tran (FAST at the corner's vdd) and
-ctrl_tran_slow (SLOW at its vdd_slow) hold the controller on extracted kit cells to its ticks.
-Both change EN, WE and SPD inside the last tick and across a clock stop. read_access, read_slow,
-power and idle run the controller as transistors too, and the power bench counts the errors of its
+That replay hides the controller's own timing, so ctrl_tran (at the corner's vdd) and
+ctrl_tran_slow (at its vdd_slow) hold the controller on extracted kit cells to its ticks and check
+that every cycle is exactly 8 or 40 ticks. ctrl_tran runs FAST reads, writes and idle cycles and
+changes SPD from FAST to SLOW and back. ctrl_tran_slow releases reset with SPD low and runs SLOW
+alone, since FAST is illegal at 1.40 V. Both change EN and WE inside the last state and across a
+clock stop, and both hold the cycle after reset to its last state, with every window shut.
+The stimulus of the benches that run the transistor controller releases rst_n in the middle of a
+tick, because the prescaler starts from rst_n itself. read_access, read_slow,
+power and idle run the controller as transistors too. idle stores a checkerboard by initial
+conditions, then writes and reads one row through the controller before the clock stops, and
+averages the supply current from 300 ns after the stop. read_slow senses two columns that hold
+complementary data, so one SLOW read of row 0 gives the '1' read in one, right after a read of
+the other rows, and the '0' read in the other. The power bench counts the errors of its
 own reads, so one whole-macro run checks data with the controller as transistors. Every read in the
 pattern and power benches drives D with the complement of the expected word, so a write that fires
 in a read cycle fails the read.
@@ -206,7 +240,7 @@ The whole of CI, with the sign-off at every corner, is `.ci/run`.
 | `make all` | netlists, Icarus images, controller synthesis and its transistor netlist |
 | `make test` | the project's own tests (pytest) |
 | `make signoff` | `signoff run` on the configuration |
-| `make sta` | OpenSTA on the synthesised controller at ss_n40C_1v40 and ff_n40C_1v95, clock propagated, 5 % derate; fails below 0.1 ns of setup slack or 0 of hold |
+| `make sta` | OpenSTA on the synthesised controller at ss_n40C_1v40 (SLOW), ss_n40C_1v60 and ff_n40C_1v95 (both modes) with rtl/trovane_ctrl.sdc, clock propagated, 5 % derate; fails below 0.1 ns of setup slack, below 0 of hold, or on any other reported violation (recovery, removal, pulse width, clock gating) |
 | `make crossings` | each block's shortest bench at the crossings of process, temperature and supply, logs in build/crossings/ |
 | `make core` | draws the column with layout/column.py and writes every leaf cell and the column (trovane_core) to build/gds |
 | `make drc`, `make lvs` | Magic's and the kit's KLayout DRC, and Magic with netgen LVS, on every drawn cell (`signoff run signoff/core.toml --only ...`) |
@@ -220,27 +254,35 @@ printed warning.
 
 ## Using the macro
 
-The controller's `last` output is high through the last tick of every cycle. The rising clock edge
-at which `last` falls is tick 0, and everything a user does is timed from it.
+The controller's `last` output is high through the last state of every cycle (one tick in FAST,
+five in SLOW). The rising clock edge at which `last` falls is tick 0, and everything a user does is
+timed from it.
 
 | signal | rule |
 |---|---|
-| EN, WE, SPD | sampled together at the rising edge at which `last` rises, one tick before tick 0, and stable from 1.5 ns before that edge to 0.3 ns after it; a change at any other time, inside the last tick too, acts on the cycle after the one that starts at the next tick 0 |
-| A, D | change only from the SAE-off tick to the edge at which `last` rises (FAST ticks 3 to 6, SLOW ticks 10 to 38) |
+| EN, WE, SPD | sampled together at the rising edge at which `last` rises, and stable from 1.0 ns before that edge to 1.0 ns after it; a change at any other time, inside the last state too, acts on the cycle after the one that starts at the next tick 0 |
+| A, D | change only from the SAE-off tick to the edge at which `last` rises (FAST ticks 3 to 6, SLOW ticks 15 to 34) |
 | clock | may stop only while `last` is high; the cycle that starts when it restarts uses EN, WE and SPD as sampled before the stop |
+| rst_n | low for at least two clock periods with the clock running, or released while the clock is stopped; the first step after the release samples EN, WE and SPD and raises `last`, and the first tick 0 follows one state later in SLOW |
 | VREF | VDD - 0.1 V from outside; the benches feed it through 500 ohm |
 
+OpenSTA (`make sta`) asks for less than the EN, WE and SPD rule: at most 0.15 ns of setup and
+0.72 ns of hold at ss_n40C_1v40, 0 and 0.43 ns at ss_n40C_1v60, and 0 and 0.15 ns at
+ff_n40C_1v95. The outputs change up to 1.7 ns after their edge at ss_n40C_1v60, and up to 2.9 ns
+at ss_n40C_1v40, so in SLOW at 1.40 V a register that samples `last` can see its edges one tick
+late. The SLOW windows above leave that tick to spare.
+
 For example, a FAST write to row 3 followed by a read of row 5 sets WE high before the edge at
-which `last` rises in the cycle before the write, and drops WE after that edge and at least 1.5 ns
-before the next one at which `last` rises.
+which `last` rises in the cycle before the write, and drops WE at least 1.0 ns after that edge
+and at least 1.0 ns before the next one at which `last` rises.
 
 | event | FAST tick | SLOW tick |
 |---|---|---|
 | precharge off (reads), WLE or RWLE on | 0 | 0 |
-| SAE on | 1 | 3 |
-| WLE or RWLE off | 2 | 8 |
-| SAE off, precharge on | 3 | 10 |
-| cycle end (`last` high), EN, WE and SPD sampled as it rises | 7 | 39 |
+| SAE on | 1 | 5 |
+| WLE or RWLE off | 2 | 10 |
+| SAE off, precharge on | 3 | 15 |
+| cycle end (`last` high), EN, WE and SPD sampled as it rises | 7 | 35 to 39 |
 
 ## Layout of the repository
 
@@ -248,7 +290,7 @@ before the next one at which `last` rises.
 |---|---|
 | netlist/ | one SPICE subcircuit a block; the column and top level are typed out by scripts/gen_array.py, and trovane_core is the drawn column |
 | layout/ | column.py, the klayout.db script that draws the column's leaf cells and stacks them |
-| rtl/ | the controller and its make fragment |
+| rtl/ | the controller, its timing constraints and its make fragment |
 | benches/ | ngspice decks and the Icarus sequencers that drive them |
 | scripts/ | generators and the make helpers |
 | signoff/ | the sign-off configurations (trovane.toml for the macro's rows, core.toml for the drawn column), the locked limits and the pending list |

@@ -1,31 +1,36 @@
 # CPU time of the benches
 
 CI runs `signoff run` with six simulations at a time on 8 cores. The clean-clone CI run of this
-revision took 3,446 s (57 minutes) from `make all` to the verdict, against the specification's aim
-of 30 minutes. signoff/core.toml (DRC, LVS and extraction of the drawn cells, core_read at three
-corners and the layout fault) takes under a minute of it. The table gives each bench's time summed
-over its runs, taken from the start and end of each run's files in build/signoff/trovane/spec/, so
-it includes the slowing from runs that share the cores.
+revision took 48 minutes from `make all` to the verdict, against the specification's aim of 30
+minutes and the 45 minutes set for this stage. signoff/core.toml (DRC, LVS and extraction of the
+drawn cells, core_read at three corners and the layout fault) takes under a minute of it. The table
+gives each bench's time summed over its runs, taken from the first and last write of each run's
+files in build/signoff/trovane/spec/, so it includes the slowing from runs that share the cores.
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| pattern_fast | 5 | 89.5 | 19.2 |
-| pattern_slow (vdd_slow and 1.30 V) | 10 | 65.2 | 7.1 |
-| read_slow | 5 | 50.3 | 11.6 |
-| power | 1 | 23.5 | 23.5 |
-| idle | 1 | 22.0 | 22.0 |
-| sa_offset (30 samples) | 150 | 18.9 | 0.1 |
-| read_access | 5 | 18.3 | 4.0 |
-| ctrl_tran_slow | 5 | 9.2 | 1.9 |
-| ctrl_tran | 5 | 5.6 | 1.3 |
-| snm (30 samples) | 150 | 2.5 | 0.0 |
-| write_time | 5 | 2.1 | 0.5 |
+| pattern_fast | 5 | 86.5 | 18.3 |
+| pattern_slow | 10 | 58.3 | 6.3 |
+| sa_offset | 150 | 21.4 | 0.2 |
+| read_slow | 5 | 20.2 | 4.7 |
+| power | 1 | 15.8 | 15.8 |
+| read_access | 5 | 15.7 | 3.6 |
+| idle | 1 | 5.7 | 5.7 |
+| ctrl_tran | 5 | 3.8 | 0.8 |
+| ctrl_tran_slow | 5 | 3.4 | 0.7 |
+| snm | 150 | 3.0 | 0.0 |
+| write_time | 5 | 2.1 | 0.4 |
+| ctrl_reset | 1 | 0.0 | 0.0 |
 
-That is about 307 minutes of simulation. The drawn cells, simulated extracted, made the
-whole-macro runs about a quarter slower (pattern_fast 67.5 to 87 minutes). The controller's
-benches took that back: at a 50 ps step ceiling in place of 10 ps, ctrl_tran_slow fell from 35.4
-to under 10 minutes with the same tick_errors.
+That is about 236 minutes of simulation. signoff starts the benches in the order of the
+locked rows, so the power bench, the longest single run after the pattern benches, starts only
+when the runs of the rows before it have been handed out, about 32 minutes in, and its
+run ends the sign-off.
 
-A FAST pattern run alone takes 16.8 minutes at tt with four of the five drawn cells extracted
-(`signoff sim`, /usr/bin/time). The KLU solver halved the cost of a time point. A
-whole-macro run holds about 3 GB, which limits CI to six runs at a time.
+The split controller and the shorter benches took about 70 CPU-minutes out of the previous
+landing's 307. idle stores its checkerboard by initial conditions and writes and reads one row
+before the clock stops (22 CPU-minutes before). read_slow senses two complementary columns in one
+SLOW read (50 before). The controller's benches start from a reset that lasts one state, and the
+power bench averages over one period of the pattern, one write and read of each parity. The
+whole-macro pattern benches still take about 60 % of the time. A whole-macro run holds about
+3.7 GB, which limits CI to six runs at a time.
