@@ -4,8 +4,7 @@ if {![info exists ctrl_mode]} {
     set ctrl_mode [expr {[info exists ::env(CTRL_MODE)] ? $::env(CTRL_MODE) : "both"}]
 }
 
-# EN, WE and SPD setup and hold around the sampling edge, as the datasheet's user rule
-# gives them
+# EN, WE and SPD setup and hold around the sampling edge, as the user rule gives them
 set input_setup 1.0
 set input_hold 1.0
 
@@ -47,9 +46,9 @@ set_multicycle_path 1 -hold -from [get_cells -of_objects \
 set_false_path -rise_through [get_pins {rwle_gate/B wle_gate/B read_window_gate/B}]
 
 # `last` rises only with bit 0 (state 6 to 7) and falls only with bit 1 (7 to 0). The
-# other edges of its inputs come in steps where another input already holds it low:
-# bit 2 falls only into state 6 and bit 1 only into state 4, with bit 0 low, and bit 0
-# falls only into state 5, with bit 2 high.
+# other edges of its inputs come in steps where another input already holds it low.
+# Bit 2 falls only into state 6, with bit 0 low, and bit 1 only into state 4 and bit 0
+# only into state 5, both with bit 2 high.
 set_false_path -rise_through [get_pins {last_gate/A last_gate/B}]
 set_false_path -fall_through [get_pins last_gate/C]
 

@@ -154,9 +154,9 @@ column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, 
 power_fast is 0.494 mW at tt, 0.203 mW of it the macro and 0.291 mW the controller, and the
 bench's own reads of the checkerboard count 0 errors. With the activity of an Icarus run of
 alternating FAST writes and reads read into OpenSTA, the controller comes to 0.257 mW at tt, so
-the transistors add about 13 %, mostly the junction capacitance of the extracted cells. The
-margin to the limit is small. Stopping the prescaler's clock in FAST would save 42 uW more but
-costs the FAST windows their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
+the transistor run reads about 13 % higher than that estimate. The row is met by 6 uW only.
+Stopping the prescaler's clock in FAST saved about 40 uW in the estimate but cost the FAST windows
+their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
 
 The '0' margin (REF minus nBL when SAE fires) is 1252 to 1577 mV in FAST, and the 16 samplers move VREF
 by 2.2 to 5.6 mV as PCH_B rises. SAE now leaves a register behind the sequencer's gate, which adds that
