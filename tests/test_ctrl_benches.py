@@ -120,8 +120,8 @@ def test_decks_are_generated(tmp_path):
 
 
 def run_rtl(name, tmp_path):
-    if not shutil.which("iverilog") or not KIT_VERILOG.is_dir():
-        pytest.skip("needs Icarus and the kit's Verilog models")
+    # a missing tool fails the test rather than skipping it
+    assert shutil.which("iverilog") and KIT_VERILOG.is_dir(), "needs Icarus and the kit's Verilog models"
     bench = tmp_path / f"{name}.sv"
     bench.write_text(gen.icarus_bench(name))
     image = tmp_path / f"{name}.vvp"
