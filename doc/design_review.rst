@@ -24,7 +24,7 @@ schematic at the corner given. A run that has not been made yet is marked so.
        dlclkp clock gate.
      - power bench, controller as extracted kit cells. The controller of the corners landing, with
        13 free-clock flip-flops, put power_fast at 0.518 mW with the drawn cells extracted. The
-       split controller (L12, L13) gives 0.494 mW at tt (clean-clone CI run).
+       split controller (L12, L13) gives 0.497 mW at tt (clean-clone CI run).
    * - 2
      - The sense amplifier's kick (2 to 6.5 fC) on a floating 25 fF nBL against a stiff VREF line is
        80 to 210 mV, more than the '1' margin, so every '1' reads as 0.
@@ -280,7 +280,7 @@ cells extracted, the predecoders, row drivers and control drivers on the schemat
        edges a cycle, and PCH_B, WLE, RWLE and ``last`` are one kit cell past the state registers
        (doc/failures/ctrl-split-output-windows.md). Stopping the prescaler's clock in FAST was
        tried and not kept (doc/failures/power_fast-prescaler-gate.md).
-     - power at tt: 0.494 mW (macro 0.203 mW, controller 0.291 mW), with 0 errors in
+     - power at tt: 0.497 mW (macro 0.206 mW, controller 0.291 mW), with 0 errors in
        the bench's own reads. An OpenSTA estimate with the activity of an Icarus run of alternating
        FAST writes and reads gives the controller 0.257 mW at tt.
    * - L14
@@ -290,7 +290,7 @@ cells extracted, the predecoders, row drivers and control drivers on the schemat
        stops; read_slow reads two complementary columns at once, so one SLOW read gives the '1'
        and the '0' read; the power bench averages over four write and read pairs; the controller
        benches start from a reset that lasts one state.
-     - doc/cpu_time.md: the clean-clone CI run took 48 minutes.
+     - doc/cpu_time.md: the clean-clone CI run took 44 minutes.
    * - L15
      - The crossings were run before the column was drawn.
      - corners not closed on the drawn column

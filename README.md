@@ -142,7 +142,7 @@ rows as "on the schematic".
 | hold_snm at 1.40 V, mean - 3 sigma (mV) | at least 200 | 511 | 503 | 492 | 396 | 536 |
 | sa_offset, sigma (mV) | at most 15 | 9.7 | 8.8 | 10.2 | 8.8 | 9.6 |
 | idle_current (uA) | at most 15 | | | 2.32 | | |
-| power_fast (mW) | at most 0.5 | 0.494 | | | | |
+| power_fast (mW) | at most 0.5 | 0.497 | | | | |
 | ctrl_ticks, at vdd (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | core_read, drawn column extracted (failing bits, signoff/core.toml) | 0 | 0 | 0 | 0 | | |
@@ -151,10 +151,10 @@ ctrl_reset prints 0 unknown outputs. The planted nWL-polarity fault fails write_
 planted layout fault (the write driver's BL via left out) fails LVS, as they should. The drawn
 column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS).
 
-power_fast is 0.494 mW at tt, 0.203 mW of it the macro and 0.291 mW the controller, and the
+power_fast is 0.497 mW at tt, 0.206 mW of it the macro and 0.291 mW the controller, and the
 bench's own reads of the checkerboard count 0 errors. With the activity of an Icarus run of
 alternating FAST writes and reads read into OpenSTA, the controller comes to 0.257 mW at tt, so
-the transistor run reads about 13 % higher than that estimate. The row is met by 6 uW only.
+the transistor run reads about 13 % higher than that estimate. The row is met by 3 uW only.
 Stopping the prescaler's clock in FAST saved about 40 uW in the estimate but cost the FAST windows
 their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
 
@@ -187,7 +187,7 @@ takes the same RWL edge as nBL from the replica row.
 ## How the benches treat the controller
 
 A whole-macro run with the controller as transistors costs about a CPU-minute for every 30 ns
-simulated (the power bench's 320 ns take about 16), so the two pattern
+simulated (the power bench's 180 ns take about 10), so the two pattern
 benches replay the controller's RTL instead. Icarus runs the RTL and the pattern sequencer at build
 time, and ngspice reads their outputs as XSPICE d_source files through kit buffers with real edges.
 That replay hides the controller's own timing, so ctrl_tran (at the corner's vdd) and

@@ -1,7 +1,7 @@
 # CPU time of the benches
 
 CI runs `signoff run` with six simulations at a time on 8 cores. The clean-clone CI run of this
-revision took 48 minutes from `make all` to the verdict, against the specification's aim of 30
+revision took 44 minutes from `make all` to the verdict, against the specification's aim of 30
 minutes and the 45 minutes set for this stage. signoff/core.toml (DRC, LVS and extraction of the
 drawn cells, core_read at three corners and the layout fault) takes under a minute of it. The table
 gives each bench's time summed over its runs, taken from the first and last write of each run's
@@ -9,25 +9,25 @@ files in build/signoff/trovane/spec/, so it includes the slowing from runs that 
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| pattern_fast | 5 | 86.5 | 18.3 |
-| pattern_slow | 10 | 58.3 | 6.3 |
-| sa_offset | 150 | 21.4 | 0.2 |
-| read_slow | 5 | 20.2 | 4.7 |
-| power | 1 | 15.8 | 15.8 |
-| read_access | 5 | 15.7 | 3.6 |
-| idle | 1 | 5.7 | 5.7 |
-| ctrl_tran | 5 | 3.8 | 0.8 |
-| ctrl_tran_slow | 5 | 3.4 | 0.7 |
-| snm | 150 | 3.0 | 0.0 |
-| write_time | 5 | 2.1 | 0.4 |
+| pattern_fast | 5 | 86.5 | 18.4 |
+| pattern_slow | 10 | 59.5 | 6.4 |
+| read_slow | 5 | 24.8 | 5.8 |
+| sa_offset | 150 | 22.8 | 0.2 |
+| read_access | 5 | 16.8 | 3.9 |
+| power | 1 | 10.6 | 10.6 |
+| idle | 1 | 7.2 | 7.2 |
+| ctrl_tran_slow | 5 | 4.8 | 1.1 |
+| ctrl_tran | 5 | 4.4 | 1.1 |
+| snm | 150 | 3.3 | 0.0 |
+| write_time | 5 | 2.3 | 0.5 |
 | ctrl_reset | 1 | 0.0 | 0.0 |
 
-That is about 236 minutes of simulation. signoff starts the benches in the order of the
+That is about 243 minutes of simulation. signoff starts the benches in the order of the
 locked rows, so the power bench, the longest single run after the pattern benches, starts only
-when the runs of the rows before it have been handed out, about 32 minutes in, and its
+when the runs of the rows before it have been handed out, about 33 minutes in, and its
 run ends the sign-off.
 
-The split controller and the shorter benches took about 70 CPU-minutes out of the previous
+The split controller and the shorter benches took about 60 CPU-minutes out of the previous
 landing's 307. idle stores its checkerboard by initial conditions and writes and reads one row
 before the clock stops (22 CPU-minutes before). read_slow senses two complementary columns in one
 SLOW read (50 before). The controller's benches start from a reset that lasts one state, and the
