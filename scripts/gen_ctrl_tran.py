@@ -10,8 +10,8 @@ FIRST_EDGE = 1.25
 # rst_n is asynchronous and starts the prescaler directly, so it rises well clear of both
 # edges around it (0.7 ns after edge 2, 1.7 ns before edge 3) and the prescaler starts at edge 3
 RESET_RELEASE = 4.55
-# EN, WE and SPD change 1.5 ns after the edge at which `last` rises, inside the last tick: the
-# hardest case of the hold, which is 1.4 ns at most (the user rule; 1.0 ns in the constraints)
+# EN, WE and SPD change 1.5 ns after the edge at which `last` rises, inside the last tick, just
+# past the user rule's 1.0 ns hold (OpenSTA needs 0.72 ns at ss_n40C_1v40)
 CHANGE_AFTER_EDGE = 1.5
 # no change comes closer than this to a sampling edge, before or after it
 QUIET = 1.5
@@ -42,9 +42,9 @@ TABLE = {
 OUTPUTS = ["pch_b", "wle", "rwle", "sae", "last"]
 PINS = ["spd", "en", "we"]
 
-# Cycle 0 is the reset cycle, an idle SLOW cycle; cycles 1 on are the plan's. Each plan lists
-# the cycles the controller must run, the pins from the start (held through reset, and sampled at
-# the end of the reset cycle), the changes made inside a cycle's last tick (CHANGE_AFTER_EDGE
+# Cycle 0 is the reset cycle, the idle last state that the sequencer's first step after reset
+# enters; cycles 1 on are the plan's. Each plan lists the cycles the controller must run, the pins
+# from the start (held through reset, and sampled at that first step), the changes made inside a cycle's last tick (CHANGE_AFTER_EDGE
 # after the edge at which `last` rises), the cycle whose last tick holds a clock stop with the
 # changes made during it, and pulses made and undone between sampling edges, (pin, from tick,
 # to tick), which must act on nothing. A cycle runs the mode and operation that the pins held at

@@ -153,7 +153,8 @@ column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, 
 
 power_fast is 0.497 mW at tt, 0.206 mW of it the macro and 0.291 mW the controller, and the
 bench's own reads of the checkerboard count 0 errors. With the activity of an Icarus run of
-alternating FAST writes and reads read into OpenSTA, the controller comes to 0.257 mW at tt, so
+alternating FAST writes and reads read into OpenSTA (tt Liberty, one run outside CI on this
+netlist), the controller comes to 0.257 mW, so
 the transistor run reads about 13 % higher than that estimate. The row is met by 3 uW only.
 Stopping the prescaler's clock in FAST saved about 40 uW in the estimate but cost the FAST windows
 their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
