@@ -6,7 +6,7 @@ After the controller split, the power bench counted 40 failing bits in its six r
 ## Cause
 
 The stimulus marks the last tick of each read cycle with chk = `last` and cyc_read, and the bench
-samples Q one 1.25 ns after each rise of chk. cyc_read changes at the tick-0 edge, and in the
+samples Q 1.25 ns after each rise of chk. cyc_read changes at the tick-0 edge, and in the
 replayed RTL `last` now falls about 1 ns after that edge, behind the step gate and a kit cell. So
 chk pulsed for 1 ns at the start of every read cycle, and every other sample of Q was taken at the
 start of a read, before SAE. A pulse of the old controller's `last` was too short to reach the
