@@ -337,3 +337,9 @@ cells extracted, the predecoders, row drivers and control drivers on the schemat
        that reason. Each exception in the file says why its path has the time.
      - ``make sta`` as in L12, with no recovery, removal, pulse width or clock gating violation at
        the three corners. The OpenROAD flow is not built yet.
+   * - L21
+     - The README gave power_fast and idle_current without the Q load and the stored data they
+       hold for.
+     - misleads a user's budget
+     - The README names 5 fF on each Q and a checkerboard stored with D low.
+     - none; documents only.

@@ -147,15 +147,18 @@ rows as "on the schematic".
 | ctrl_ticks_slow, at vdd_slow (edges, own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | core_read, drawn column extracted (failing bits, signoff/core.toml) | 0 | 0 | 0 | 0 | | |
 
+idle_current is for a checkerboard stored with D low; cells that hold the opposite of their
+column's D draw more.
+
 ctrl_reset prints 0 unknown outputs. The planted nWL-polarity fault fails write_time, and the
 planted layout fault (the write driver's BL via left out) fails LVS, as they should. The drawn
 column passes Magic's and KLayout's DRC, LVS and extraction (signoff/core.toml, SIGNOFF PASS).
 
-power_fast is 0.497 mW at tt, 0.206 mW of it the macro and 0.291 mW the controller, and the
-bench's own reads of the checkerboard count 0 errors. With the activity of an Icarus run of
-alternating FAST writes and reads read into OpenSTA (tt Liberty, one run outside CI on this
-netlist), the controller comes to 0.257 mW, so
-the transistor run reads about 13 % higher than that estimate. The row is met by 3 uW only.
+power_fast is 0.497 mW at tt with 5 fF on each Q, 0.206 mW of it the macro and 0.291 mW the
+controller, and the bench's own reads of the checkerboard count 0 errors. With the activity of an
+Icarus run of alternating FAST writes and reads read into OpenSTA (tt Liberty, one run outside CI
+on this netlist), the controller comes to 0.257 mW, so the transistor run reads about 13 % higher
+than that estimate. The row is met by 3 uW only.
 Stopping the prescaler's clock in FAST saved about 40 uW in the estimate but cost the FAST windows
 their timing at ss_n40C_1v60 (doc/failures/power_fast-prescaler-gate.md).
 
@@ -266,6 +269,7 @@ timed from it.
 | clock | may stop only while `last` is high; the cycle that starts when it restarts uses EN, WE and SPD as sampled before the stop |
 | rst_n | low for at least two clock periods with the clock running, or released while the clock is stopped; the first step after the release samples EN, WE and SPD and raises `last`, and the first tick 0 follows one state later in SLOW |
 | VREF | VDD - 0.1 V from outside; the benches feed it through 500 ohm |
+| Q | the figures hold for 5 fF on each Q, as in the benches; power_fast is met by 3 uW there, so a heavier load on every Q can take it over 0.5 mW |
 
 OpenSTA (`make sta`) asks for less than the EN, WE and SPD rule: at most 0.15 ns of setup and
 0.72 ns of hold at ss_n40C_1v40, 0 and 0.43 ns at ss_n40C_1v60, and 0 and 0.15 ns at
