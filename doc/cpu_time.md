@@ -1,11 +1,15 @@
 # CPU time of the benches
 
-CI runs `signoff run` with six simulations at a time on 8 cores. The clean-clone CI run of this
-revision took 44 minutes from `make all` to the verdict, against the specification's aim of 30
-minutes and the 45 minutes set for this stage. signoff/core.toml (DRC, LVS and extraction of the
-drawn cells, core_read at three corners and the layout fault) takes under a minute of it. The table
-gives each bench's time summed over its runs, taken from the first and last write of each run's
-files in build/signoff/trovane/spec/, so it includes the slowing from runs that share the cores.
+CI runs `signoff run` with six simulations at a time on 8 cores. The clean-clone CI run of
+revision 8f8a220, from which the table below comes, took 44 minutes from `make all` to the
+verdict, against the specification's aim of 30 minutes and the 45 minutes set for this stage. The
+clean-clone CI run of revision 9b073da, which changed only the README and the design review, took
+78 minutes with the same decks and the same figures: each bench took 1.5 to 2.6 times as long
+(435 minutes of simulation in all), so the difference lies in the machine's speed during that run,
+not in the design. signoff/core.toml (DRC, LVS and extraction of the drawn cells, core_read at
+three corners and the layout fault) takes under a minute of either run. The table gives each
+bench's time summed over its runs, taken from the first and last write of each run's files in
+build/signoff/trovane/spec/, so it includes the slowing from runs that share the cores.
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
