@@ -269,7 +269,7 @@ timed from it.
 | clock | may stop only while `last` is high; the cycle that starts when it restarts uses EN, WE and SPD as sampled before the stop |
 | rst_n | low for at least two clock periods with the clock running, or released while the clock is stopped; the first step after the release samples EN, WE and SPD and raises `last`, and the first tick 0 follows one state later in SLOW |
 | VREF | VDD - 0.1 V from outside; the benches feed it through 500 ohm |
-| Q | the figures hold for 5 fF on each Q, as in the benches; power_fast is met by 3 uW there, so a heavier load on every Q can take it over 0.5 mW |
+| Q | the figures hold for 5 fF on each Q, as in the benches; power_fast is met by 3 uW there (power bench of the clean-clone CI run, under Results), so a heavier load on every Q can take it over 0.5 mW |
 
 OpenSTA (`make sta`) asks for less than the EN, WE and SPD rule: at most 0.15 ns of setup and
 0.72 ns of hold at ss_n40C_1v40, 0 and 0.43 ns at ss_n40C_1v60, and 0 and 0.15 ns at
